@@ -1,0 +1,1 @@
+"""Benhold stage 1: bench post-processing, trim search and measurements."""

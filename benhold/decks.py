@@ -1,0 +1,51 @@
+"""Full-stage decks for the command benches"""
+
+import os
+import subprocess
+
+from . import stimuli
+
+SAVED = ".save v(src_p) v(src_n) v(outp) v(outn) v(dhi) v(dlo) v(p2e) v(xdut.ph1e) v(xdut.strobe)"
+
+
+def record_stop(levels):
+    """End of the record: the amplify phase of its last conversion, plus margin."""
+    return stimuli.sampling_time(stimuli.WARMUP + len(levels) - 1) + 0.5 * stimuli.PERIOD + 2e-9
+
+
+def stage_deck(title, root, stimulus, stop, runs):
+    """Deck converting `stimulus` once for each (trim code, raw file) in runs, in one ngspice process.
+
+    The header and netlist come from signoff, so the mismatch sample holds across the runs.
+    """
+    lines = [
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {root}/ip/stage.sp",
+        f".include {root}/ip/flash.sp",
+        f".param trim_code={runs[0][0]}",
+        f".include {root}/benches/supply.inc",
+        f".include {root}/benches/stage_fixture.inc",
+        f".include {root}/benches/stimuli/{stimulus}.inc",
+        SAVED,
+        ".control",
+        "set filetype=binary",
+    ]
+    for code, raw in runs:
+        lines += [f"alterparam trim_code={code}", "reset", f"tran 50p {stop:.4e}", f"write {raw}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run a deck in folder; a failing ngspice raises."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise RuntimeError(f"ngspice failed on {path} (exit {result.returncode}); see {name}.log")

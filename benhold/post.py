@@ -1,0 +1,83 @@
+"""Figures of the full-stage benches, from the deck's raw file
+
+Run after the deck, from the project root: python3 -m benhold.post ramp|sine|startup|trim
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure, stimuli
+from .conversions import extract
+from .rawfile import read_raw
+
+
+def load(bench):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return read_raw(os.path.join(folder, f"{bench}.raw")), vdd
+
+
+def take(records, first, count=None):
+    stop = None if count is None else first + count
+    chosen = {key: value[first:stop] for key, value in records.items()}
+    if count is not None and chosen["vin"].size != count:
+        raise measure.MeasureError(f"{chosen['vin'].size} conversions, {count} expected")
+    return chosen
+
+
+def static_figures(records):
+    code = measure.decision_code(records["dhi"], records["dlo"])
+    error, offset, _, _ = measure.residue_error(records["vin"], records["vres"], code, stimuli.VREF)
+    return {
+        "residue_error_mv": 1e3 * error,
+        "offset_mv": 1e3 * offset,
+        "hold_error_mv": 1e3 * measure.hold_error(records["vin"], records["vhold"]),
+        "decision_error_mv": 1e3 * measure.decision_error(records["vin"], records["dhi"], records["dlo"]),
+    }
+
+
+def ramp(wave, vdd):
+    records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.ramp_levels().size)
+    return static_figures(records)
+
+
+def startup(wave, vdd):
+    start = stimuli.sampling_time(stimuli.STARTUP_SETTLE) - 0.2 * stimuli.PERIOD
+    records = take(extract(wave, vdd, start=start), 0, stimuli.trim_levels().size)
+    return static_figures(records)
+
+
+def sine(wave, vdd):
+    records = take(extract(wave, vdd, source=stimuli.sine_source), 2, stimuli.SINE_SAMPLES)
+    code = measure.decision_code(records["dhi"], records["dlo"])
+    tau, errors = measure.fit_delay(records["sample_time"], records["vres"], code, stimuli.VREF,
+                                    stimuli.sine_source)
+    offset = float(np.clip(0.5 * (errors.max() + errors.min()), -0.02, 0.02))
+    vin = stimuli.sine_source(records["sample_time"] - tau)
+    signal_bin = measure.aliased_bin(stimuli.SINE_CYCLES, stimuli.SINE_SAMPLES)
+    return {
+        "sfdr_hold_db": measure.sfdr_db(records["vhold"], signal_bin),
+        "hold_error_mv": 1e3 * measure.hold_error(vin, records["vhold"]),
+        "residue_error_mv": 1e3 * float(np.max(np.abs(errors - offset))),
+        "fitted_delay_ps": 1e12 * tau,
+    }
+
+
+BENCHES = {"ramp": ramp, "sine": sine, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m benhold.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    wave, vdd = load(bench)
+    for name, value in BENCHES[bench](wave, vdd).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,57 @@
+"""Stimulus definitions shared by the bench generator and the post-processing"""
+
+import numpy as np
+
+PERIOD = 100e-9
+CLOCK_DELAY = 5e-9
+VCM = 0.8
+VREF = 0.5
+WARMUP = 2
+STARTUP_SETTLE = 10
+
+# Sine: 77 cycles in 64 conversions, coherent
+SINE_CYCLES = 77
+SINE_SAMPLES = 64
+SINE_FREQUENCY = SINE_CYCLES / (SINE_SAMPLES * PERIOD)
+SINE_AMPLITUDE = 0.49
+SINE_DELAY = 0.0
+
+
+def ramp_levels():
+    """Rising staircase of 64 levels: 5 mV steps over 65 to 185 mV each side, 14 more levels spread over the rest."""
+    fine = np.round(np.arange(0.065, 0.18501, 0.005), 6)
+    coarse = [0.0, 0.02, 0.04, 0.22, 0.28, 0.35, 0.42, 0.49]
+    levels = sorted(set(np.concatenate([fine, -fine, coarse, [-0.04, -0.22, -0.28, -0.35, -0.42, -0.49]])))
+    return np.array(levels)
+
+
+def trim_levels():
+    """Short record of the trim search: each point in both signs."""
+    points = [0.49, 0.185, 0.13, 0.12, 0.065]
+    return np.array([sign * point for point in points for sign in (1, -1)])
+
+
+def sampling_time(index):
+    """Nominal falling edge of CLK for conversion `index` (p1e falls about 1.5 ns earlier)."""
+    return CLOCK_DELAY + 0.5 * PERIOD + index * PERIOD
+
+
+def sine_source(times):
+    """Differential sine at the source, before the source impedance."""
+    times = np.asarray(times, dtype=float)
+    phase = 2.0 * np.pi * SINE_FREQUENCY * (times - SINE_DELAY)
+    return np.where(times >= SINE_DELAY, SINE_AMPLITUDE * np.sin(phase), 0.0)
+
+
+def staircase_pwl(levels, warmup=WARMUP, edge=1e-9):
+    """PWL points (time, differential level) holding each level over one sampling phase.
+
+    Levels change 20 ns into the amplify phase, well after the sampling instant.
+    """
+    sequence = [levels[0]] * warmup + list(levels)
+    points = [(0.0, sequence[0])]
+    for index in range(1, len(sequence)):
+        change = sampling_time(index - 1) + 20e-9
+        points.append((change, sequence[index - 1]))
+        points.append((change + edge, sequence[index]))
+    return points, len(sequence)

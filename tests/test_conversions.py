@@ -1,0 +1,113 @@
+"""Conversion sampling and raw file tests"""
+
+import struct
+
+import numpy as np
+import pytest
+
+from benhold.conversions import crossings, extract
+from benhold.measure import MeasureError
+from benhold.rawfile import RawError, read_raw
+
+VDD = 1.8
+NS = 1e-9
+
+
+def pulse(time, starts, stops):
+    level = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        level[(time >= start) & (time < stop)] = VDD
+    return level
+
+
+def synthetic(levels):
+    """Three conversions with known edges: sample at 53.5 ns, strobe at 65 ns, read at 103.7 ns."""
+    count = len(levels)
+    time = np.arange(0, (count * 100 + 10) * NS, 0.01 * NS)
+    periods = np.arange(count) * 100 * NS
+    wave = {
+        "time": time,
+        "v(xdut.ph1e)": pulse(time, periods + 5 * NS, periods + 53.5 * NS),
+        "v(xdut.strobe)": pulse(time, periods + 65 * NS, periods + 104 * NS),
+        "v(p2e)": pulse(time, periods + 56 * NS, periods + 103.7 * NS),
+    }
+    source = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index, level in enumerate(levels):
+        start = periods[index]
+        source[(time >= start) & (time < start + 100 * NS)] = level
+        hold = (time >= start + 55 * NS) & (time < start + 70 * NS)
+        residue = (time >= start + 70 * NS) & (time < start + 105 * NS)
+        output[hold] = level + 0.002
+        output[residue] = 2 * level - 0.25
+    wave["v(src_p)"] = 0.8 + source / 2
+    wave["v(src_n)"] = 0.8 - source / 2
+    wave["v(outp)"] = 0.8 + output / 2
+    wave["v(outn)"] = 0.8 - output / 2
+    wave["v(dhi)"] = np.full_like(time, VDD)
+    wave["v(dlo)"] = np.full_like(time, VDD)
+    return wave
+
+
+def test_extract_reads_each_instant():
+    levels = [0.2, 0.3, 0.4]
+    records = extract(synthetic(levels), VDD)
+    assert records["sample_time"] == pytest.approx(np.array([53.5, 153.5, 253.5]) * NS, abs=0.02 * NS)
+    assert records["vin"] == pytest.approx(levels)
+    assert records["vhold"] == pytest.approx(np.array(levels) + 0.002)
+    assert records["vres"] == pytest.approx(2 * np.array(levels) - 0.25)
+    assert list(records["dhi"]) == [1, 1, 1]
+
+
+def test_extract_fails_on_missing_or_undecided_nodes():
+    wave = synthetic([0.2, 0.3])
+    del wave["v(xdut.strobe)"]
+    with pytest.raises(MeasureError):
+        extract(wave, VDD)
+    wave = synthetic([0.2, 0.3])
+    wave["v(dlo)"] = np.full_like(wave["time"], 0.9)
+    with pytest.raises(MeasureError):
+        extract(wave, VDD)
+    wave = synthetic([0.2, 0.3])
+    wave["v(xdut.strobe)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        extract(wave, VDD)
+
+
+def test_crossings_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, values, 0.5, rising=True) == pytest.approx([0.5, 2.5])
+    assert crossings(time, values, 0.5, rising=False) == pytest.approx([1.5])
+
+
+def write_binary_raw(path, names, table, truncate=0):
+    header = (
+        "Title: test\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+        f"No. Variables: {len(names)}\nNo. Points: {len(table)}\nVariables:\n"
+        + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+        + "Binary:\n"
+    )
+    body = b"".join(struct.pack("<" + "d" * len(names), *row) for row in table)
+    with open(path, "wb") as handle:
+        handle.write(header.encode() + body[: len(body) - truncate])
+
+
+def test_raw_reader_binary(tmp_path):
+    path = tmp_path / "a.raw"
+    write_binary_raw(path, ["time", "v(OUTP)"], [(0.0, 0.1), (1e-9, 0.2), (2e-9, -0.3)])
+    wave = read_raw(path)
+    assert wave["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert wave["v(outp)"] == pytest.approx([0.1, 0.2, -0.3])
+
+
+def test_raw_reader_rejects_truncated_and_missing(tmp_path):
+    path = tmp_path / "b.raw"
+    write_binary_raw(path, ["time", "v(a)"], [(0.0, 0.1), (1e-9, 0.2)], truncate=3)
+    with pytest.raises(RawError):
+        read_raw(path)
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "none.raw")
+    (tmp_path / "c.raw").write_text("Title: x\ngarbage\n")
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "c.raw")

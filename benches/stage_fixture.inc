@@ -34,10 +34,10 @@ xdut vdd 0 inp inn outp outn vrefp vrefn vcm vcmx ibias clk trim0 trim1 trim2
 
 * Next stage, 0.25 + 0.25 pF a side sampled by its own switches on P2 and P2E
 xnsinv p2 p2_b vdd 0 inv
-xnsaf outp nsfp p2 p2_b vdd 0 bootstrap_switch
-xnsas outp nssp p2 p2_b vdd 0 bootstrap_switch
-xnsbf outn nsfn p2 p2_b vdd 0 bootstrap_switch
-xnsbs outn nssn p2 p2_b vdd 0 bootstrap_switch
+xnsaf outp nsfp p2 p2_b vdd 0 bootstrap_switch w=6 cb=250f
+xnsas outp nssp p2 p2_b vdd 0 bootstrap_switch w=6 cb=250f
+xnsbf outn nsfn p2 p2_b vdd 0 bootstrap_switch w=6 cb=250f
+xnsbs outn nssn p2 p2_b vdd 0 bootstrap_switch w=6 cb=250f
 xnscfp nsxp nsfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnscsp nsxp nssp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnscfn nsxn nsfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

@@ -13,7 +13,7 @@ bclk clk_s 0 v = v(vdd) * v(clk_unit)
 
 .save v(src_p) v(src_n) v(outp) v(outn) v(dhi) v(dlo) v(p2e) v(xdut.ph1e) v(xdut.strobe)
 
-.tran 50p {tstop}
+.tran 1n {tstop}
 .control
 run
 set filetype=binary

@@ -9,8 +9,8 @@ SAVED = ".save v(src_p) v(src_n) v(outp) v(outn) v(dhi) v(dlo) v(p2e) v(xdut.ph1
 
 
 def record_stop(levels):
-    """End of the record: the amplify phase of its last conversion, plus margin."""
-    return stimuli.sampling_time(stimuli.WARMUP + len(levels) - 1) + 0.5 * stimuli.PERIOD + 2e-9
+    """End of a record of `levels` after the warm-up conversions."""
+    return stimuli.record_stop(stimuli.WARMUP + len(levels))
 
 
 def stage_deck(title, root, stimulus, stop, runs):
@@ -33,7 +33,7 @@ def stage_deck(title, root, stimulus, stop, runs):
         "set filetype=binary",
     ]
     for code, raw in runs:
-        lines += [f"alterparam trim_code={code}", "reset", f"tran 50p {stop:.4e}", f"write {raw}",
+        lines += [f"alterparam trim_code={code}", "reset", f"tran 1n {stop:.4e}", f"write {raw}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

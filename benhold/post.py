@@ -19,6 +19,28 @@ def load(bench):
     return read_raw(os.path.join(folder, f"{bench}.raw")), vdd
 
 
+# Bench sources whose delivered power counts, with their voltages; None is the supply
+SOURCES = {"i(vdd)": None, "i(vrefp_src)": 1.05, "i(vrefn_src)": 0.55, "i(vcm_src)": 0.8,
+           "i(vcmx_src)": 0.35}
+
+
+def power_mw(wave, vdd, start=200e-9):
+    """Average power from the supply (bench bias current included) and the references."""
+    time = np.asarray(wave["time"], dtype=float)
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("record too short for a power average")
+    total = 0.0
+    for name, volts in SOURCES.items():
+        if name not in wave:
+            raise measure.MeasureError(f"{name} is missing from the waveform")
+        samples, instants = np.asarray(wave[name], dtype=float)[window], time[window]
+        charge = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(instants))
+        current = charge / (instants[-1] - instants[0])
+        total += abs(current) * (vdd if volts is None else volts)
+    return 1e3 * total
+
+
 def take(records, first, count=None):
     stop = None if count is None else first + count
     chosen = {key: value[first:stop] for key, value in records.items()}
@@ -40,7 +62,7 @@ def static_figures(records):
 
 def ramp(wave, vdd):
     records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.ramp_levels().size)
-    return static_figures(records)
+    return {**static_figures(records), "power_mw": power_mw(wave, vdd)}
 
 
 def startup(wave, vdd):
@@ -62,6 +84,7 @@ def sine(wave, vdd):
         "hold_error_mv": 1e3 * measure.hold_error(vin, records["vhold"]),
         "residue_error_mv": 1e3 * float(np.max(np.abs(errors - offset))),
         "fitted_delay_ps": 1e12 * tau,
+        "power_mw": power_mw(wave, vdd),
     }
 
 

@@ -36,6 +36,11 @@ def sampling_time(index):
     return CLOCK_DELAY + 0.5 * PERIOD + index * PERIOD
 
 
+def record_stop(conversions):
+    """End of a record: past the residue instant of its last conversion at every corner."""
+    return sampling_time(conversions - 1) + 0.5 * PERIOD + 6e-9
+
+
 def sine_source(times):
     """Differential sine at the source, before the source impedance."""
     times = np.asarray(times, dtype=float)

@@ -111,3 +111,17 @@ def test_raw_reader_rejects_truncated_and_missing(tmp_path):
     (tmp_path / "c.raw").write_text("Title: x\ngarbage\n")
     with pytest.raises(RawError):
         read_raw(tmp_path / "c.raw")
+
+
+def test_power_of_known_currents():
+    from benhold.post import power_mw
+    time = np.linspace(0, 1e-6, 1001)
+    wave = {"time": time, "i(vdd)": np.where(time < 0.5e-6, -1e-3, -0.5e-3),
+            "i(vrefp_src)": np.full_like(time, -10e-6), "i(vrefn_src)": np.full_like(time, 10e-6),
+            "i(vcm_src)": np.zeros_like(time), "i(vcmx_src)": np.zeros_like(time)}
+    # supply: 0.75 mA average over 0 to 1 us; from 200 ns it is (0.3 * 1 + 0.5 * 0.5) / 0.8 mA
+    expected = 1.8 * (0.3 * 1e-3 + 0.5 * 0.5e-3) / 0.8 + 10e-6 * 1.05 + 10e-6 * 0.55
+    assert power_mw(wave, 1.8) == pytest.approx(1e3 * expected, rel=2e-3)
+    del wave["i(vcm_src)"]
+    with pytest.raises(MeasureError):
+        power_mw(wave, 1.8)

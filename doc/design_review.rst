@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 7 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The trim judged decisions only at +-0.13 and +-0.12 V, so a comparator more than 5 mV off its threshold failed every code, and about 26 of 40 mismatch dice got no code.
+     - high
+     - A code passes on hold error at most 15 mV, residue error at most 1.0 mV, D = +-1 at +-0.185 V and D = 0 at +-0.065 V. A die with no passing code is rejected and counts as a failed sample.
+     - ``tests/test_trim.py`` (a synthetic die with a 20 mV comparator offset keeps its code); ``make trim`` at tt. Other processes and the 40 seeds are pending.
+   * - 2
+     - A standard pfet_01v8 input pair at VCMX = 0.5 V puts the tail above VDD at ss, 1.62 V, -40 C.
+     - high
+     - pfet_01v8_lvt input pair at VCMX = 0.35 V, with tail and cascode VDS margin of at least 100 mV at the slow corner.
+     - ``ota_loop`` prints ``headroom_mv`` at every corner.
+   * - 3
+     - Plain switches in 0.55 to 1.05 V are off at the slow corner (VREFP PMOS, a VCM transmission gate, Cf and hold switches), and a subthreshold Ron puts a pole in the residue loop.
+     - high
+     - Bootstrapped switches for input, flip, hold and output reset, lvt PMOS with body at source for VREFP, plain NMOS for VREFN and the bottom plate. D = 0 splits Cs between VREFP and VREFN, so no switch carries VCM.
+     - ``switches`` bench over 0.55 to 1.05 V; the switches sit inside ``ota_loop`` and every full-stage bench.
+   * - 4
+     - A uniform 64-level ramp has 15.6 mV steps, so the decision-error bound overstates the error by up to 15.6 mV.
+     - medium
+     - Staircase with 5 mV steps from 65 to 185 mV on each side.
+     - ``ramp``; ``tests/test_measure.py`` checks the decision measurement on known thresholds in both orders.
+   * - 5
+     - pm_unity was taken at the 1 pF amplify load, while the hold phase drives a lighter load with less margin.
+     - medium
+     - beta = 1 is measured with the hold-phase load, beta = 1/2 with the amplify load, each at the corner's capacitor corner.
+     - ``ota_loop`` at every corner.
+   * - 6
+     - The OTA speed floor was set at -40 C, where a fixed-current OTA is fastest, so the window shrank at the 27 C trim point and at ff, 85 C.
+     - medium
+     - Crossover of at least 60 MHz at beta 1/2 at every corner and at 27 C for each process, at least three passing codes at each process.
+     - ``ota_loop`` prints the crossover at every corner; ``make trim`` prints each window. Processes other than tt are pending.
+   * - 7
+     - A single-pole model settles differently from the two-pole loop by 0.35 mV and leaves out injection and reference terms.
+     - medium
+     - The model carries the second pole and the injection and reference terms from block benches.
+     - ``model`` bench and the model_agreement row, pending until the model is built.
+   * - 8
+     - The next stage sampled on a buffered P2 that falls after the feedback opens, so OUT was open-loop when sampled.
+     - medium
+     - Phase p2e falls at least 0.3 ns before the Cf switch opens and is exported as P2E. The next-stage load samples on P2E and the residue is read when P2E falls.
+     - ``ramp`` reads the residue at P2E; the ``phase_gen`` bench prints the lead.
+   * - 9
+     - The sine bench reported no residue and the start-up bench nothing at the strobe.
+     - medium
+     - ``sine`` prints the residue error with one fitted delay, ``startup`` prints hold and decision errors.
+     - ``sine`` and ``startup`` benches.
+   * - R2-1
+     - The trim code is chosen at 27 C and 1.8 V but never tested at the opposite supply and temperature ends of its process. At ss, 1.98 V, 85 C the loop slows by about 14 % and the centre code can miss 1.0 mV while every row passes.
+     - medium
+     - A recorded make target runs the ramp for each process at its recorded code at the four supply and temperature ends, against 1.0 mV, 60 mV and 60 MHz.
+     - Not built yet: comes with the corner and mismatch work, listed in ``signoff/pending``.
+   * - R2-2
+     - The decision-error row sees no random comparator offset, because the ramp is a nominal run. A comparator with three times the budgeted sigma passes every row.
+     - medium
+     - The comparator offset sigma is measured with fixed seeds at every corner and held to its 18 mV three-sigma budget in a row of the project's configuration.
+     - ``comparator`` bench, row ``comparator_offset`` (30 samples at every corner).
+   * - R2-3
+     - A comparator that decides after the dac edge, with the strobe still high, sets DHI while the DAC keeps D = 0, giving a 500 mV residue error with a valid-looking code.
+     - medium
+     - DHI, DLO and the DAC selects come from the same latches, preset to D = 0 in p1. A late decision moves them all together, and DHI and DLO are sampled when P2E falls.
+     - ``flash`` bench late-decision case, row ``flash_late_decision``.

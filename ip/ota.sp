@@ -1,0 +1,131 @@
+* Folded-cascode OTA with switched-capacitor CMFB
+
+.subckt ota inp inn outp outn vcm ibias p1 p1b p2 p2b vdd vss
+
+* Reference diode
+xmpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA/um, gm/ID 9, lvt keeps the pin at 0.8 V at ss for the sinking mirror
+
+* Tail and input pair
+xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=26 ad=37.7 as=37.7 pd=267.8 ps=267.8 $ 13:1, 280 uA at typical, VDS margin 0.5 V at ss
+xm1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID 12, 140 uA, minimum L for low input capacitance
+xm2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID 12, 140 uA, minimum L for low input capacitance
+
+* Folding sinks
+xm5 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=14 ad=20.3 as=20.3 pd=144.2 ps=144.2 $ 210 uA, gm/ID 12, vdsat 0.15 V, L 2 for drain resistance at VDS 0.28
+xm6 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=14 ad=20.3 as=20.3 pd=144.2 ps=144.2 $ 210 uA, gm/ID 12, vdsat 0.15 V, L 2 for drain resistance at VDS 0.28
+
+* NMOS cascodes
+xm7 outn vcn1 fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 70 uA, gm/ID 15, L 0.5 keeps the fold pole high
+xm8 outp vcn2 fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 70 uA, gm/ID 15, L 0.5 keeps the fold pole high
+
+* PMOS cascodes
+xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.85 pd=133.6 ps=133.6 $ 70 uA, gm/ID 11, lvt so that vcp stays above 0.4 V at ss
+xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.85 pd=133.6 ps=133.6 $ 70 uA, gm/ID 11, lvt so that vcp stays above 0.4 V at ss
+
+* Top current sources
+xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=2 nf=6 ad=7.975 as=7.975 pd=56.8 ps=56.8 $ fixed 35 uA, gm/ID 10, L 2 for drain resistance
+xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=2 nf=6 ad=7.975 as=7.975 pd=56.8 ps=56.8 $ fixed 35 uA, gm/ID 10, L 2 for drain resistance
+xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ CMFB share, 35 uA, short L keeps the control node light
+xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ CMFB share, 35 uA, short L keeps the control node light
+
+* Sink bias
+xmbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ density of the folding sinks
+
+* Fold reference
+* The boosters hold both fold nodes at this voltage, about 0.28 V.
+xmbf fref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+xrfref fref vss vss sky130_fd_pr__res_high_po_0p35 l=24
+
+* Level shifters for the boosters
+* The fold nodes sit near 0.28 V, too low for an NMOS pair, so each is lifted by a PMOS follower.
+xmfsr lsr ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+xmfr vss fref lsr lsr sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um, a VSG near 0.8 V clears the booster tail
+xmfs1 ls1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+xmf1 vss fold1 ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reference follower
+xmfs2 ls2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+xmf2 vss fold2 ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the reference follower
+
+* NMOS cascode boosters
+xmbt1 bt1 vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 20 uA
+xmba1 na1 lsr bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, lvt for tail headroom at ff
+xmbb1 vcn1 ls1 bt1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, lvt for tail headroom at ff
+xmla1 na1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, lvt keeps the pair drains above 0.75 V at ss
+xmlb1 vcn1 na1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, lvt keeps the pair drains above 0.75 V at ss
+xmbt2 bt2 vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 20 uA
+xmba2 na2 lsr bt2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, lvt for tail headroom at ff
+xmbb2 vcn2 ls2 bt2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, lvt for tail headroom at ff
+xmla2 na2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, lvt keeps the pair drains above 0.75 V at ss
+xmlb2 vcn2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, lvt keeps the pair drains above 0.75 V at ss
+
+* Booster compensation
+* Sets the booster crossover near 120 MHz, under the follower and fold poles.
+xcb1 vcn1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcb2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Top source bias
+xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ density of the fixed top sources
+
+* Common-mode reference
+xmbr vcmref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
+xmpr vcmref vcmref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ density of the CMFB share
+
+* PMOS cascode bias
+* The drop across the resistor sets the VDS of the top sources to about 0.42 V.
+xmbq vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
+xmcp vcp vcp uref uref sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ density of the PMOS cascodes
+xruref vdd uref vss sky130_fd_pr__res_high_po_0p35 l=38
+
+* CMFB sense capacitors
+xc1p outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc1n outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* CMFB control resistor
+* Isolates the sense node from the gates, which also gives the common-mode loop a linear break point for its loop-gain bench.
+xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=2
+
+* Refreshed capacitors
+xc2p c2pt c2pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc2n c2nt c2nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Output-side switches, on in p2
+* Every switch here sits between 0.3 and 1.6 V, so each is an lvt transmission gate with its bodies tied to the driven net.
+xnap c2pt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpap c2pt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnan c2nt p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpan c2nt p2b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbp c2pb p2 vcmfb vcmfb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbp c2pb p2b vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbn c2nb p2 vcmfb vcmfb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbn c2nb p2b vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Reference-side switches, on in p1
+xncp c2pt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcp c2pt p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncn c2nt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcn c2nt p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndp c2pb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdp c2pb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndn c2nb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn c2nb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Sense node reset, on in p1
+* While the outputs are reset to VCM this puts C1 at its settled charge, so the loop needs no start-up cycles.
+xnrs vcmfb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprs vcmfb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Wire loads
+cwoutp outp vss 10f
+cwoutn outn vss 10f
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwtail tail vss 5f
+cwfold1 fold1 vss 5f
+cwfold2 fold2 vss 5f
+cwup1 up1 vss 5f
+cwup2 up2 vss 5f
+cwcmfb vcmfb vss 3f
+cwcmgate cmgate vss 3f
+
+.ends ota

@@ -6,7 +6,7 @@ SIGNOFF := signoff
 PYTHON ?= python3
 TRIM_DIR := build/signoff/benhold.sim.trim/spec/trim
 
-.PHONY: all stimuli tables ramp sine bench trim test ci clean
+.PHONY: all stimuli tables ramp sine bench trim test check clean
 
 all: stimuli
 
@@ -41,8 +41,20 @@ trim: stimuli
 test:
 	$(PYTHON) -m pytest -q tests
 
-ci:
-	bash .ci/run
+# Everything that continuous integration runs after its installs
+check:
+	$(PYTHON) scripts/stimuli.py
+	$(PYTHON) scripts/trim_codes.py spice
+	git diff --exit-code -- benches/stimuli trim/codes.spice
+	$(PYTHON) -m pytest -q tests
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,12 +7,13 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * Held output through its source impedance
+* 1.2 pF is the load on each output at the strobe (next stage, feedback and CMFB capacitors)
 vsrcp srcp 0 {vcm+vid/2}
 vsrcn srcn 0 {vcm-vid/2}
 rsrcp srcp inp {rsrc}
 rsrcn srcn inn {rsrc}
-choldp inp 0 250f
-choldn inn 0 250f
+choldp inp 0 1.2p
+choldn inn 0 1.2p
 
 * Threshold references
 vrefp rsp 0 {vcm+vthresh/2}

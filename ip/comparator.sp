@@ -18,16 +18,16 @@ xrefn dp refn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrefp dn refp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Kickback dummies, lvt 10/0.25
+* Kickback dummies, lvt 10/1.25
 * Each gate carries a shorted lvt device clocked at its source and drain. It gives back the
-* channel charge that its input device takes when the tail falls, so the held output is not
-* pulled down in common mode, which the unequal gm of the pairs at threshold would turn into
-* offset. Their area, a quarter of the input device, balances the trip point between a 25 ohm
-* and a 300 ohm source behind the held output.
-xdinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrefp clk refp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrefn clk refn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* channel charge that its input device takes when the tail falls. The held output has no
+* low-impedance source at the strobe, so the charge must cancel in full: with 10/0.25 dummies
+* the output common mode fell 80 mV against the ladder taps and moved the thresholds to 157 mV.
+* At 10/1.25 the thresholds in the stage sit at 127 mV (typical), 142 mV (slow) and 117 mV (fast).
+xdinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrefp clk refp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdrefn clk refn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cross-coupled latch, NMOS 4/0.2 and PMOS 2/0.2
 * L 0.2 keeps the latch share of the offset near 2 mV and the 1 mV decision under 0.8 ns at ss.

@@ -129,3 +129,25 @@ def test_fit_delay_recovers_a_known_delay():
     tau, errors = measure.fit_delay(times, vres, code, VREF, stimuli.sine_source)
     assert tau == pytest.approx(delay, abs=0.5e-12)
     assert np.ptp(errors) < 1e-5
+
+
+@pytest.mark.parametrize("worst", [0, -1])
+def test_residue_error_finds_the_worst_in_both_orders(worst):
+    vin = np.linspace(-0.45, 0.45, 7)
+    code = ideal_code(vin)
+    deviation = np.full(vin.size, 0.0001)
+    deviation[worst] = 0.0009
+    deviation[len(vin) // 2] = -0.0001
+    vres = 2 * vin - code * VREF + deviation
+    error, offset, _, _ = measure.residue_error(vin, vres, code, VREF)
+    assert offset == pytest.approx(0.0004)
+    assert error == pytest.approx(0.0005)
+
+
+@pytest.mark.parametrize("levels", [(-70, -75), (-75, -70)])
+def test_sfdr_picks_the_largest_spur_in_both_orders(levels):
+    count, cycles = 64, 77
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    third, fifth = (10 ** (level / 20) for level in levels)
+    signal = np.sin(phase) + third * np.sin(3 * phase) + fifth * np.sin(5 * phase)
+    assert measure.sfdr_db(signal, 13) == pytest.approx(70.0, abs=0.01)

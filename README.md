@@ -47,9 +47,9 @@ Run the main job, the whole stage on transistors converting the ramp at the typi
 
     make ramp
 
-Run the tests exactly as continuous integration does (pytest, then `signoff run` on each configuration, then the pending list):
+Run the tests exactly as continuous integration does, after its installs (generated files checked, pytest, `signoff run` on each configuration, then the pending list):
 
-    bash .ci/run
+    make check
 
 One bench at one corner, while you work:
 

@@ -21,8 +21,9 @@ vlatep srcp stepp {vlate/2}
 vlaten srcn stepn {-vlate/2}
 rsrcp srcp outp {rsrc}
 rsrcn srcn outn {rsrc}
-choldp outp 0 250f
-choldn outn 0 250f
+* 1.2 pF is the load on each output at the strobe
+choldp outp 0 1.2p
+choldn outn 0 1.2p
 
 * Phases, each from a 50 ohm source through an inverter
 vp1src p1s 0 pulse({vdd} 0 1n 100p 100p 47.9n 100n)
@@ -108,10 +109,10 @@ print decisions_wrong selects_wrong idle_select_v
 foreach resistance 300 25
   echo bisection at $resistance ohm
   alterparam rsrc = $resistance
-  let low = 0.11
-  let high = 0.14
+  let low = 0.09
+  let high = 0.17
   let step = 0
-  let steps = 14 + 6 * ($resistance lt 100)
+  let steps = 15 + 6 * ($resistance lt 100)
   while step < steps
     let vtest = (low + high) / 2
     alterparam vlate = $&vtest

@@ -1,7 +1,4 @@
-"""Figures of the full-stage benches, from the deck's raw file
-
-Run after the deck, from the project root: python3 -m benhold.post ramp|sine|startup|trim
-"""
+"""Figures of the full-stage benches"""
 
 import os
 import sys

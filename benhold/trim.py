@@ -1,11 +1,4 @@
-"""Trim search over the 3-bit hold delay
-
-For each code a short record at +-0.49, +-0.185, +-0.13, +-0.12 and +-0.065 V
-is converted. A code passes when the hold error at the strobe is at most 15 mV
-at every point, the residue error is at most 1.0 mV, and the decisions are
-D = +-1 at +-0.185 V and D = 0 at +-0.065 V. The chosen code is the centre of
-the longest passing run, rounded down; a die with no passing code is rejected.
-"""
+"""Trim search over the 3-bit hold delay"""
 
 import os
 import sys
@@ -23,7 +16,10 @@ DECISION_POINTS = {0.185: 1, -0.185: -1, 0.065: 0, -0.065: 0}
 
 
 def judge(records):
-    """Figures of one code and whether it passes."""
+    """Figures of one code and whether it passes.
+
+    A code passes on hold error, residue error and the decisions at +-0.185 V and +-0.065 V.
+    """
     vin = records["vin"]
     code = measure.decision_code(records["dhi"], records["dlo"])
     residue, _, _, _ = measure.residue_error(vin, records["vres"], code, stimuli.VREF)

@@ -176,7 +176,9 @@ The crossover at 27 C for the ss, ff, sf and fs processes was not run yet.
 Comparator and flash
 --------------------
 
-Run: ``signoff sim signoff/benhold.toml comparator --corner typical`` with a 300 ohm and 250 fF source behind the held output, and ``signoff sim signoff/benhold.toml flash --corner typical``; the slow and fast columns are the same benches.
+In the stage the thresholds are set by the ramp: its decision error is 5 mV at typical, 20 mV at slow and 10 mV at fast (sign-off run of 2026-12-20, ``ramp``), and threshold runs of 5 mV steps put the upper threshold between 125 and 130 mV at typical, 140 and 145 mV at slow and 115 and 120 mV at fast. The block benches drive the comparators from a resistor and a 1.2 pF load in place of the held output, which reacts differently to the kick, so their thresholds differ from the stage's.
+
+Runs: ``comparator`` and ``flash`` in the sign-off run of 2026-12-20 and ``signoff sim signoff/benhold.toml comparator --corner slow,fast`` (30 samples each), then ``signoff sim signoff/benhold.toml flash --corner typical`` after the flash bench got the 1.2 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -185,28 +187,28 @@ Run: ``signoff sim signoff/benhold.toml comparator --corner typical`` with a 300
      - typical
      - slow
      - fast
-   * - offset, nominal
-     - 2.46 mV
-     - 3.74 mV
-     - 1.41 mV
+   * - offset sigma, 30 fixed-seed samples
+     - 3.43 mV
+     - 3.54 mV
+     - 3.41 mV
    * - decision time at 1 mV
-     - 0.54 ns
-     - 0.78 ns
-     - 0.44 ns
-   * - differential kickback on the inputs
-     - 4.2 mV
-     - 4.4 mV
-     - 5.8 mV
-   * - flash threshold behind 25 ohm
-     - 126.8 mV
-     - 126.7 mV
-     - 127.2 mV
-   * - flash decisions and selects wrong at the test levels
-     - 0
-     - 0
-     - 0
+     - 0.53 ns
+     -
+     -
+   * - power of one comparator at 10 MHz
+     - 11.8 uW
+     -
+     -
+   * - flash threshold behind 300 ohm and 1.2 pF
+     - 132 mV
+     -
+     -
+   * - late decision after the strobe, DHI and selects agreeing
+     - 0.89 ns, yes
+     - 0.88 ns, yes
+     - 0.53 ns, yes
 
-Thirty fixed-seed mismatch samples at typical give an offset sigma of 3.67 mV. The differential kickback at the fast corner is 5.8 mV, over its 5 mV budget. In the whole stage the thresholds sit near +-157 mV (``ramp`` at typical), because the common-mode kick of the two comparators on the held output is about 75 mV, far more than behind the 25 ohm bench source, and the threshold pair then sees a different common mode from the input pair (see the design failure note on comparator kickback in the stage).
+The late-decision case bisects the input to within 30 nV of the threshold and moves the dac edge to 0.3 ns after the strobe, so that the decision comes after it. The slow and fast entries of that row are from the sign-off run, before the 1.2 pF load. The dummy devices that cancel the kick in the stage are described in the design failure note on comparator kickback in the stage.
 
 Capacitor array
 ---------------
@@ -227,44 +229,44 @@ Run: ``make trim`` (``signoff sim signoff/benhold.toml trim --corner typical``).
      - Decisions
      - Result
    * - 0
-     - 104.5 mV
-     - 0.321 mV
-     - wrong
+     - 136.1 mV
+     - 0.301 mV
+     - right
      - fail
    * - 1
-     - 58.7 mV
-     - 0.321 mV
-     - wrong
+     - 37.8 mV
+     - 0.302 mV
+     - right
      - fail
    * - 2
-     - 28.0 mV
-     - 0.321 mV
+     - 57.3 mV
+     - 0.302 mV
      - right
      - fail
    * - 3
-     - 14.2 mV
-     - 0.322 mV
+     - 23.1 mV
+     - 0.309 mV
      - right
-     - pass
+     - fail
    * - 4
-     - 6.3 mV
-     - 0.322 mV
+     - 4.7 mV
+     - 0.320 mV
      - right
      - pass
    * - 5
-     - 0.8 mV
-     - 0.322 mV
+     - 2.5 mV
+     - 0.320 mV
      - right
      - pass
    * - 6
-     - 0.2 mV
-     - 0.321 mV
-     - right
-     - pass
-   * - 7
-     - 0.1 mV
+     - 0.15 mV
      - 0.319 mV
      - right
      - pass
+   * - 7
+     - 0.20 mV
+     - 0.321 mV
+     - right
+     - pass
 
-The passing window is codes 3 to 7, so code 5 is recorded for tt. The long end of the window is not reached at typical, because even code 7 leaves the residue about 27 ns to settle. The hold error at the short codes comes from the conversion whose input reverses sign from the one before (see the design failure note on the hold after a sign reversal).
+The passing window is codes 4 to 7, so code 5 is recorded for tt. The long end of the window is not reached at typical, because even code 7 leaves the residue about 27 ns to settle. The hold error at the short codes comes from the conversion whose input reverses sign from the one before, and it rings rather than decaying evenly, so code 1 reads less than code 2 (see the design failure note on the hold after a sign reversal).

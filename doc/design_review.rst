@@ -65,8 +65,8 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R2-2
      - The decision-error row sees no random comparator offset, because the ramp is a nominal run. A comparator with three times the budgeted sigma passes every row.
      - medium
-     - The comparator offset sigma is measured with fixed seeds at every corner and held to its 18 mV three-sigma budget in a row of the project's configuration.
-     - ``comparator`` bench, row ``comparator_offset`` (30 samples at every corner).
+     - The comparator offset sigma is measured with 30 fixed seeds at every corner and held to 6 mV, its share of the budget (18 mV at three sigma), in a row of the project's configuration. The nominal ramp carries the systematic part.
+     - ``comparator`` bench, row ``comparator_offset``. The mismatch samples of the whole stage showed a further cause, the spread of the output common mode, which is listed in ``signoff/pending``.
    * - R2-3
      - A comparator that decides after the dac edge, with the strobe still high, sets DHI while the DAC keeps D = 0, giving a 500 mV residue error with a valid-looking code.
      - medium

@@ -18,7 +18,28 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic on transistors (junction areas and estimated wire loads, no layout yet), made by the sign-off run of 2026-12-20 (`signoff run signoff/benhold.toml`), except the comparator offset at slow and fast, made the same day by `signoff sim signoff/benhold.toml comparator --corner slow,fast`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). The slow and fast corners run at the tt trim code (5) until their own codes are recorded.
+
+| Figure | Limit | typical | slow | fast | Source |
+|---|---|---|---|---|---|
+| Residue error, ramp | ≤ 1.0 mV | 0.32 mV | 0.31 mV | 0.39 mV | schematic |
+| Decision error, ramp | ≤ 60 mV | 5 mV | 20 mV | 10 mV | schematic |
+| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.32 mV | 0.31 mV | 0.39 mV | schematic |
+| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 76.5 dB | 89.3 dB | **54.9 dB, not met** | schematic |
+| Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C | ≥ 38 of 40 | | 40 of 40 at the tt code | | schematic |
+| The same at -40 C (stretch) | ≥ 38 of 40 | | 40 of 40 at the tt code | | schematic |
+| OTA DC gain | ≥ 70 dB | 81.7 dB | 79.4 dB | 80.2 dB | schematic |
+| Phase margin at β ½ | ≥ 60° | 76.3° | 80.1° | 71.5° | schematic |
+| Phase margin at β 1 | ≥ 45° | 64.6° | 69.0° | 59.3° | schematic |
+| CMFB phase margin | ≥ 45° | 74.1° | 73.7° | 74.6° | schematic |
+| Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.040 % | | | schematic |
+| Comparator offset sigma, 30 samples | ≤ 6 mV | 3.43 mV | 3.54 mV | 3.41 mV | schematic |
+| Power while converting | ≤ 3.0 mW | 1.22 mW | | | schematic |
+| Model agreement | ≤ 0.3 mV | not built | | | model |
+| Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
+
+The SFDR at fast misses because the hold at the tt code is 13.0 ns at ff, too short after full-scale sign reversals. The phase margins are not extracted yet, because the OTA is not drawn yet. Everything that is not met or not built stands in `signoff/pending` with its reason, and the run ends SIGNOFF OPEN. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
+
 
 ## Pins
 

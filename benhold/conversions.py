@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from . import stimuli
 from .measure import MeasureError
 
 
@@ -81,3 +82,18 @@ def extract(wave, vdd, source=None, start=0.0):
         "dhi": logic_level(time, _node(wave, "dhi"), read, vdd, "DHI"),
         "dlo": logic_level(time, _node(wave, "dlo"), read, vdd, "DLO"),
     }
+
+
+def record(wave, vdd, levels):
+    """Conversions of a record of `levels`, after its warm-up conversions."""
+    records = extract(wave, vdd)
+    records = {key: value[stimuli.WARMUP:] for key, value in records.items()}
+    if records["vin"].size != len(levels):
+        raise MeasureError(f"{records['vin'].size} conversions, {len(levels)} expected")
+    return records
+
+
+def print_figures(figures):
+    """Print figures as `name = number` lines."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)

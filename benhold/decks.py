@@ -8,6 +8,14 @@ from . import stimuli
 SAVED = ".save v(src_p) v(src_n) v(outp) v(outn) v(dhi) v(dlo) v(p2e) v(xdut.ph1e) v(xdut.strobe)"
 
 
+def run_folder(bench):
+    """Run folder that signoff gives a command bench; outside signoff the bench stops."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit(f"{bench}: run through signoff, which sets SIGNOFF_DIR")
+    return folder
+
+
 def record_stop(levels):
     """End of a record of `levels` after the warm-up conversions."""
     return stimuli.record_stop(stimuli.WARMUP + len(levels))

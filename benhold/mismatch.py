@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import decks, measure, stimuli
-from .conversions import extract
+from .conversions import print_figures, record
 from .rawfile import read_raw
 
 LIMIT = 0.002
@@ -23,10 +23,7 @@ def recorded_code(process, seed, table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("mismatch: run through signoff, which sets SIGNOFF_DIR", file=sys.stderr)
-        return 2
+    folder = decks.run_folder("mismatch")
     root = os.getcwd()
     process = os.environ["SIGNOFF_PROCESS"]
     seed = os.environ.get("SIGNOFF_SEED", "")
@@ -39,19 +36,13 @@ def main():
     deck = decks.stage_deck("Benhold mismatch sample", root, "trim", decks.record_stop(levels),
                             [(code, "mismatch.raw")])
     decks.simulate(folder, "mismatch", deck)
-    records = extract(read_raw(os.path.join(folder, "mismatch.raw")), vdd)
-    records = {key: value[stimuli.WARMUP:] for key, value in records.items()}
-    if records["vin"].size != levels.size:
-        raise measure.MeasureError(f"{records['vin'].size} conversions, {levels.size} expected")
+    records = record(read_raw(os.path.join(folder, "mismatch.raw")), vdd, levels)
     decision = measure.decision_code(records["dhi"], records["dlo"])
     residue, _, _, _ = measure.residue_error(records["vin"], records["vres"], decision, stimuli.VREF)
     decision_error = measure.decision_error(records["vin"], records["dhi"], records["dlo"])
 
-    print(f"within_2mv = {int(residue <= LIMIT)}")
-    print(f"residue_error_mv = {1e3 * residue:.6g}")
-    print(f"decision_error_mv = {1e3 * decision_error:.6g}")
-    print(f"trim_code = {code}")
-    print(f"seed = {seed or 0}")
+    print_figures({"within_2mv": int(residue <= LIMIT), "residue_error_mv": 1e3 * residue,
+                   "decision_error_mv": 1e3 * decision_error, "trim_code": code, "seed": int(seed or 0)})
     return 0
 
 

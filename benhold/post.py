@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import measure, stimuli
-from .conversions import extract
+from .conversions import extract, print_figures
 from .rawfile import read_raw
 
 
@@ -94,8 +94,7 @@ def main(argv):
         return 2
     bench = argv[1]
     wave, vdd = load(bench)
-    for name, value in BENCHES[bench](wave, vdd).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(BENCHES[bench](wave, vdd))
     return 0
 
 

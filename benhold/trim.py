@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import decks, measure, stimuli
-from .conversions import extract
+from .conversions import print_figures, record
 from .rawfile import read_raw
 
 CODES = range(8)
@@ -37,12 +37,7 @@ def judge(records):
 
 def judge_wave(wave, vdd):
     """Judge one code from its transient, after the warm-up conversions."""
-    records = extract(wave, vdd)
-    records = {key: value[stimuli.WARMUP:] for key, value in records.items()}
-    expected = stimuli.trim_levels()
-    if records["vin"].size != expected.size:
-        raise measure.MeasureError(f"{records['vin'].size} conversions, {expected.size} expected")
-    return judge(records)
+    return judge(record(wave, vdd, stimuli.trim_levels()))
 
 
 def choose(passed):
@@ -81,10 +76,7 @@ def run(folder, root):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("trim: run through signoff, which sets SIGNOFF_DIR", file=sys.stderr)
-        return 2
+    folder = decks.run_folder("trim")
     root = os.getcwd()
     outcomes = run(folder, root)
     chosen = choose(outcome["passed"] for outcome in outcomes)
@@ -94,10 +86,7 @@ def main():
         handle.write("process,seed,code,window_low,window_high,status\n")
         handle.write(f"{os.environ.get('SIGNOFF_PROCESS', '')},{os.environ.get('SIGNOFF_SEED', '')},"
                      f"{code},{low},{high},{status}\n")
-    print(f"rejected = {int(chosen is None)}")
-    print(f"code = {code}")
-    print(f"window_low = {low}")
-    print(f"window_high = {high}")
+    print_figures({"rejected": int(chosen is None), "code": code, "window_low": low, "window_high": high})
     return 0
 
 

@@ -54,3 +54,8 @@ Each ngspice run is one single-threaded process. The times below are the wall ti
 
 The full-stage transients are over their budget by about half. Each conversion costs about 7 s, because the stage holds several hundred kit transistors, with 14 bootstrapped switches in the stage and 4 more in the next-stage load, and the accuracy of the residue needs ``reltol=1e-4``. With the default ``reltol=1e-3`` a 4-conversion check moved the residue by up to 1.4 mV, and a larger ``trtol`` moved the hold by 2.5 mV, so neither is used. The comparator offset row has since been extended to the slow and fast corners, which adds 60 samples of about 19 s.
 
+
+Continuous integration
+----------------------
+
+``bash .ci/run`` in a fresh clone with an empty HOME, on the same 8-core machine on 2026-12-20, took 1399 s of wall time (23 minutes), of which 1392 s were the sign-off run, against the 30-minute aim. It ended SIGNOFF OPEN with exit status 0.

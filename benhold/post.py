@@ -11,8 +11,8 @@ from .rawfile import read_raw
 
 
 def load(bench):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     return read_raw(os.path.join(folder, f"{bench}.raw")), vdd
 
 
@@ -69,17 +69,17 @@ def startup(wave, vdd):
 
 
 def sine(wave, vdd):
-    records = take(extract(wave, vdd, source=stimuli.sine_source), 2, stimuli.SINE_SAMPLES)
+    records = take(extract(wave, vdd, source=stimuli.sine_source), stimuli.WARMUP, stimuli.SINE_SAMPLES)
     code = measure.decision_code(records["dhi"], records["dlo"])
-    tau, errors = measure.fit_delay(records["sample_time"], records["vres"], code, stimuli.VREF,
-                                    stimuli.sine_source)
-    offset = float(np.clip(0.5 * (errors.max() + errors.min()), -0.02, 0.02))
+    tau, _ = measure.fit_delay(records["sample_time"], records["vres"], code, stimuli.VREF,
+                               stimuli.sine_source)
     vin = stimuli.sine_source(records["sample_time"] - tau)
+    residue, _, _, _ = measure.residue_error(vin, records["vres"], code, stimuli.VREF)
     signal_bin = measure.aliased_bin(stimuli.SINE_CYCLES, stimuli.SINE_SAMPLES)
     return {
         "sfdr_hold_db": measure.sfdr_db(records["vhold"], signal_bin),
         "hold_error_mv": 1e3 * measure.hold_error(vin, records["vhold"]),
-        "residue_error_mv": 1e3 * float(np.max(np.abs(errors - offset))),
+        "residue_error_mv": 1e3 * residue,
         "fitted_delay_ps": 1e12 * tau,
         "power_mw": power_mw(wave, vdd),
     }

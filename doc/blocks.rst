@@ -178,7 +178,7 @@ Comparator and flash
 
 In the stage the thresholds are set by the ramp: its decision error is 5 mV at typical, 20 mV at slow and 10 mV at fast (sign-off run of 2026-12-20, ``ramp``), and threshold runs of 5 mV steps put the upper threshold between 125 and 130 mV at typical, 140 and 145 mV at slow and 115 and 120 mV at fast. The block benches drive the comparators from a resistor and a 1.2 pF load in place of the held output, which reacts differently to the kick, so their thresholds differ from the stage's.
 
-Runs: ``comparator`` and ``flash`` in the sign-off run of 2026-12-20 and ``signoff sim signoff/benhold.toml comparator --corner slow,fast`` (30 samples each), then ``signoff sim signoff/benhold.toml flash --corner typical`` after the flash bench got the 1.2 pF load.
+Runs: ``comparator`` (30 samples at each corner) and ``flash`` in the sign-off run of ``.ci/run`` in a clean clone, 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -201,14 +201,18 @@ Runs: ``comparator`` and ``flash`` in the sign-off run of 2026-12-20 and ``signo
      -
    * - flash threshold behind 300 ohm and 1.2 pF
      - 132 mV
-     -
-     -
+     - 135 mV
+     - 133 mV
+   * - flash threshold behind 25 ohm and 1.2 pF
+     - 156 mV
+     - 157 mV
+     - 157 mV
    * - late decision after the strobe, DHI and selects agreeing
      - 0.89 ns, yes
-     - 0.88 ns, yes
-     - 0.53 ns, yes
+     - 1.76 ns, yes
+     - 0.68 ns, yes
 
-The late-decision case bisects the input to within 30 nV of the threshold and moves the dac edge to 0.3 ns after the strobe, so that the decision comes after it. The slow and fast entries of that row are from the sign-off run, before the 1.2 pF load. The dummy devices that cancel the kick in the stage are described in the design failure note on comparator kickback in the stage.
+The flash bench decides wrongly at two of its test levels (+-0.13 V) at every corner, because its thresholds behind 25 ohm sit near 156 mV. The late-decision case bisects the input to within 30 nV of the threshold and moves the dac edge to 0.3 ns after the strobe, so that the decision comes after it. The dummy devices that cancel the kick in the stage are described in the design failure note on comparator kickback in the stage.
 
 Capacitor array
 ---------------

@@ -18,7 +18,7 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below is from the schematic on transistors (junction areas and estimated wire loads, no layout yet), made by the sign-off run of 2026-12-20 (`signoff run signoff/benhold.toml`), except the comparator offset at slow and fast, made the same day by `signoff sim signoff/benhold.toml comparator --corner slow,fast`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). The slow and fast corners run at the tt trim code (5) until their own codes are recorded.
+Every figure below is from the schematic on transistors (junction areas and estimated wire loads, no layout yet), made by `signoff run signoff/benhold.toml` within `.ci/run` in a clean clone on 2026-12-20. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). The slow and fast corners run at the tt trim code (5) until their own codes are recorded.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|

@@ -2,7 +2,6 @@
 
 import numpy as np
 
-from . import stimuli
 from .measure import MeasureError
 
 
@@ -84,13 +83,12 @@ def extract(wave, vdd, source=None, start=0.0):
     }
 
 
-def record(wave, vdd, levels):
-    """Conversions of a record of `levels`, after its warm-up conversions."""
-    records = extract(wave, vdd)
-    records = {key: value[stimuli.WARMUP:] for key, value in records.items()}
-    if records["vin"].size != len(levels):
-        raise MeasureError(f"{records['vin'].size} conversions, {len(levels)} expected")
-    return records
+def take(records, first, count):
+    """Conversions from `first` on, which must number exactly `count`."""
+    chosen = {key: value[first:] for key, value in records.items()}
+    if chosen["vin"].size != count:
+        raise MeasureError(f"{chosen['vin'].size} conversions, {count} expected")
+    return chosen
 
 
 def print_figures(figures):

@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import decks, measure, stimuli
-from .conversions import print_figures, record
+from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
 LIMIT = 0.002
@@ -36,7 +36,8 @@ def main():
     deck = decks.stage_deck("Benhold mismatch sample", root, "trim", decks.record_stop(levels),
                             [(code, "mismatch.raw")])
     decks.simulate(folder, "mismatch", deck)
-    records = record(read_raw(os.path.join(folder, "mismatch.raw")), vdd, levels)
+    wave = read_raw(os.path.join(folder, "mismatch.raw"))
+    records = take(extract(wave, vdd), stimuli.WARMUP, levels.size)
     decision = measure.decision_code(records["dhi"], records["dlo"])
     residue, _, _, _ = measure.residue_error(records["vin"], records["vres"], decision, stimuli.VREF)
     decision_error = measure.decision_error(records["vin"], records["dhi"], records["dlo"])

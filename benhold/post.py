@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import measure, stimuli
-from .conversions import extract, print_figures
+from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
 
@@ -38,14 +38,6 @@ def power_mw(wave, vdd, start=200e-9):
     return 1e3 * total
 
 
-def take(records, first, count=None):
-    stop = None if count is None else first + count
-    chosen = {key: value[first:stop] for key, value in records.items()}
-    if count is not None and chosen["vin"].size != count:
-        raise measure.MeasureError(f"{chosen['vin'].size} conversions, {count} expected")
-    return chosen
-
-
 def static_figures(records):
     code = measure.decision_code(records["dhi"], records["dlo"])
     error, offset, _, _ = measure.residue_error(records["vin"], records["vres"], code, stimuli.VREF)
@@ -69,7 +61,8 @@ def startup(wave, vdd):
 
 
 def sine(wave, vdd):
-    records = take(extract(wave, vdd, source=stimuli.sine_source), stimuli.WARMUP, stimuli.SINE_SAMPLES)
+    records = extract(wave, vdd, source=stimuli.sine_source)
+    records = take(records, stimuli.WARMUP, stimuli.SINE_SAMPLES)
     code = measure.decision_code(records["dhi"], records["dlo"])
     tau, _ = measure.fit_delay(records["sample_time"], records["vres"], code, stimuli.VREF,
                                stimuli.sine_source)

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import decks, measure, stimuli
-from .conversions import print_figures, record
+from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
 CODES = range(8)
@@ -37,7 +37,7 @@ def judge(records):
 
 def judge_wave(wave, vdd):
     """Judge one code from its transient, after the warm-up conversions."""
-    return judge(record(wave, vdd, stimuli.trim_levels()))
+    return judge(take(extract(wave, vdd), stimuli.WARMUP, stimuli.trim_levels().size))
 
 
 def choose(passed):

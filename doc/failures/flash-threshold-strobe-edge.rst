@@ -4,3 +4,5 @@ Flash thresholds 8 mV high
 The first flash placed its thresholds at about 133 mV. A slow internal strobe edge upset the dummy cancellation, and each comparator kicked the shared inputs of the other by about 5 mV.
 
 Fix: a stronger strobe driver and a shorter dummy (L 0.25). The thresholds sit at about 127 mV behind a 25 ohm source.
+
+Runs: ``flash`` bench at typical, while the flash was designed.

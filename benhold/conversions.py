@@ -41,7 +41,8 @@ def extract(wave, vdd, source=None, start=0.0):
 
     wave holds time, src_p, src_n, outp, outn, dhi, dlo, p2e and the inner
     xdut.ph1e and xdut.strobe. A conversion is sampled when ph1e falls, compared
-    when the strobe rises and read when P2E falls. source(t), if given, replaces
+    when the strobe rises and read when P2E falls. The output common mode is
+    taken at the strobe (cm_hold) and when P2E falls (cm_res). source(t), if given, replaces
     the saved source difference (for an analytic stimulus). Conversions sampled
     before `start` are left out.
     """
@@ -68,7 +69,9 @@ def extract(wave, vdd, source=None, start=0.0):
         raise MeasureError("no complete conversion in the waveform")
     sample, strobe, read = (np.array(column) for column in zip(*records))
 
-    output = _node(wave, "outp") - _node(wave, "outn")
+    outp, outn = _node(wave, "outp"), _node(wave, "outn")
+    output = outp - outn
+    common = 0.5 * (outp + outn)
     if source is None:
         vin = np.interp(sample, time, _node(wave, "src_p") - _node(wave, "src_n"))
     else:
@@ -78,6 +81,8 @@ def extract(wave, vdd, source=None, start=0.0):
         "vin": vin,
         "vhold": np.interp(strobe, time, output),
         "vres": np.interp(read, time, output),
+        "cm_hold": np.interp(strobe, time, common),
+        "cm_res": np.interp(read, time, common),
         "dhi": logic_level(time, _node(wave, "dhi"), read, vdd, "DHI"),
         "dlo": logic_level(time, _node(wave, "dlo"), read, vdd, "DLO"),
     }

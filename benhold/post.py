@@ -38,6 +38,14 @@ def power_mw(wave, vdd, start=200e-9):
     return 1e3 * total
 
 
+def common_mode_figures(records):
+    """Worst distance of the output common mode from VCM at the strobe and at the residue instant."""
+    return {
+        "cm_strobe_mv": 1e3 * float(np.max(np.abs(records["cm_hold"] - stimuli.VCM))),
+        "cm_residue_mv": 1e3 * float(np.max(np.abs(records["cm_res"] - stimuli.VCM))),
+    }
+
+
 def static_figures(records):
     code = measure.decision_code(records["dhi"], records["dlo"])
     error, offset, _, _ = measure.residue_error(records["vin"], records["vres"], code, stimuli.VREF)
@@ -51,7 +59,7 @@ def static_figures(records):
 
 def ramp(wave, vdd):
     records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.ramp_levels().size)
-    return {**static_figures(records), "power_mw": power_mw(wave, vdd)}
+    return {**static_figures(records), **common_mode_figures(records), "power_mw": power_mw(wave, vdd)}
 
 
 def startup(wave, vdd):
@@ -74,6 +82,7 @@ def sine(wave, vdd):
         "hold_error_mv": 1e3 * measure.hold_error(vin, records["vhold"]),
         "residue_error_mv": 1e3 * residue,
         "fitted_delay_ps": 1e12 * tau,
+        **common_mode_figures(records),
         "power_mw": power_mw(wave, vdd),
     }
 

@@ -125,3 +125,35 @@ def test_power_of_known_currents():
     del wave["i(vcm_src)"]
     with pytest.raises(MeasureError):
         power_mw(wave, 1.8)
+
+
+def shifted_common_mode(levels, hold_shifts, residue_shifts):
+    """synthetic() with the output common mode moved by a known amount in each hold and residue."""
+    wave = synthetic(levels)
+    time = wave["time"]
+    for index, (hold_shift, residue_shift) in enumerate(zip(hold_shifts, residue_shifts)):
+        start = index * 100 * NS
+        hold = (time >= start + 55 * NS) & (time < start + 70 * NS)
+        residue = (time >= start + 70 * NS) & (time < start + 105 * NS)
+        for window, shift in ((hold, hold_shift), (residue, residue_shift)):
+            wave["v(outp)"][window] += shift
+            wave["v(outn)"][window] += shift
+    return wave
+
+
+def test_common_mode_at_strobe_and_residue():
+    from benhold.post import common_mode_figures
+    for hold_shifts, residue_shifts in (([0.012, -0.004], [-0.007, 0.003]),
+                                        ([-0.004, 0.012], [0.003, -0.007])):
+        records = extract(shifted_common_mode([0.2, 0.3], hold_shifts, residue_shifts), VDD)
+        assert records["cm_hold"] == pytest.approx(0.8 + np.array(hold_shifts), abs=1e-9)
+        figures = common_mode_figures(records)
+        assert figures["cm_strobe_mv"] == pytest.approx(12.0, abs=1e-6)
+        assert figures["cm_residue_mv"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_common_mode_needs_both_outputs():
+    wave = synthetic([0.2, 0.3])
+    del wave["v(outn)"]
+    with pytest.raises(MeasureError):
+        extract(wave, VDD)

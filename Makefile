@@ -1,12 +1,16 @@
 # Benhold stage 1
 
 CONFIG := signoff/benhold.toml
+CORNERS := benches/corners.toml
 CORNER ?= typical
 SIGNOFF := signoff
 PYTHON ?= python3
-TRIM_DIR := build/signoff/benhold.sim.trim/spec/trim
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PROCESSES := tt27,ss27,ff27,sf27,fs27
+CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables ramp sine bench trim test check clean
+.PHONY: all stimuli tables ramp sine bench trim trim-processes trim-seeds windows ends crossed test check clean
 
 all: stimuli
 
@@ -32,11 +36,35 @@ sine: stimuli trim/codes.spice
 bench: stimuli trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Trim search at tt, recorded in trim/codes.csv and trim/codes.spice
-trim: stimuli
-	$(SIGNOFF) sim $(CONFIG) trim --corner typical
-	$(PYTHON) scripts/trim_codes.py record $(TRIM_DIR)/typical
+# Trim search at the five processes (27 C, 1.8 V) and at the 40 mismatch seeds of ss,
+# recorded in trim/codes.csv and trim/codes.spice
+trim: trim-processes trim-seeds windows
+
+trim-processes: stimuli
+	$(SIGNOFF) sim $(CORNERS) trim --corner $(PROCESSES) --out build/trim/processes
+	$(PYTHON) scripts/trim_codes.py record build/trim/processes/spec/trim/*/
 	$(PYTHON) scripts/trim_codes.py spice
+
+trim-seeds: stimuli
+	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 --out build/trim/seeds
+	$(PYTHON) scripts/trim_codes.py record build/trim/seeds/spec/trim/*/
+
+windows:
+	$(PYTHON) scripts/trim_codes.py windows
+
+# Each process at its recorded code at the supply and temperature ends, and the OTA crossover
+# there and at 27 C
+ends: stimuli trim/codes.spice
+	mkdir -p build
+	$(SIGNOFF) sim $(CORNERS) mismatch ota_loop --corner $(PROCESSES) --at vdd=1.62,1.98 --at temp=-40,85 \
+	    --out build/ends/extremes | tee build/ends.log
+	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --out build/ends/nominal | tee -a build/ends.log
+
+# Each block's shortest bench once at the crossed corners
+crossed: stimuli trim/codes.spice
+	mkdir -p build
+	$(SIGNOFF) sim $(CORNERS) switches phase_gen comparator flash ota_loop caps mismatch --corner $(CROSSED) \
+	    --samples 0 --out build/crossed | tee build/crossed.log
 
 test:
 	$(PYTHON) -m pytest -q tests

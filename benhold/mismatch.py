@@ -1,10 +1,12 @@
-"""Mismatch sample of the full stage at its recorded trim code"""
+"""Short record of the full stage at its recorded trim code"""
 
 import csv
 import os
 import sys
 
-from . import decks, measure, stimuli
+import numpy as np
+
+from . import decks, measure, stimuli, trim
 from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
@@ -12,14 +14,42 @@ LIMIT = 0.002
 
 
 def recorded_code(process, seed, table):
-    """Code recorded for this die, else for its process, else for tt; with the source of the choice."""
+    """(code, status) recorded for this die, or for its process when seed is empty.
+
+    A rejected die gives the code of its process, so that its record still runs.
+    """
     with open(table, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle) if row["status"] == "trimmed"]
-    for key, source in (((process, seed), "die"), ((process, ""), "process"), (("tt", ""), "typical")):
-        for row in rows:
-            if (row["process"], row["seed"]) == key:
-                return int(row["code"]), source
-    raise measure.MeasureError(f"{table}: no trimmed code for {process} seed {seed} or for tt")
+        rows = list(csv.DictReader(handle))
+    found = {(row["process"], row["seed"]): row for row in rows}
+    row = found.get((process, seed))
+    if row is None:
+        raise measure.MeasureError(f"{table}: no code recorded for {process} seed '{seed}'")
+    if row["status"] == "trimmed":
+        return int(row["code"]), "trimmed"
+    if row["status"] != "rejected":
+        raise measure.MeasureError(f"{table}: unknown status {row['status']!r}")
+    process_row = found.get((process, ""))
+    if process_row is None or process_row["status"] != "trimmed":
+        raise measure.MeasureError(f"{table}: no trimmed code for process {process}")
+    return int(process_row["code"]), "rejected"
+
+
+def figures(records, status):
+    """Figures of one record; a rejected die fails its sample whatever its record shows."""
+    outcome = trim.judge(records)
+    common = records["cm_hold"] - stimuli.VCM
+    accepted = status == "trimmed"
+    return {
+        "within_2mv": int(accepted and outcome["residue_error"] <= LIMIT),
+        "decisions_right": int(accepted and outcome["decisions_right"]),
+        "record_pass": int(accepted and outcome["passed"]),
+        "rejected": int(not accepted),
+        "residue_error_mv": 1e3 * outcome["residue_error"],
+        "hold_error_mv": 1e3 * outcome["hold_error"],
+        "cm_strobe_offset_mv": 1e3 * float(np.mean(common)),
+        "cm_strobe_mv": 1e3 * float(np.max(np.abs(common))),
+        "cm_residue_mv": 1e3 * float(np.max(np.abs(records["cm_res"] - stimuli.VCM))),
+    }
 
 
 def main():
@@ -28,9 +58,8 @@ def main():
     process = os.environ["SIGNOFF_PROCESS"]
     seed = os.environ.get("SIGNOFF_SEED", "")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    code, source = recorded_code(process, seed, os.path.join(root, "trim", "codes.csv"))
-    print(f"mismatch: {process} seed {seed or 'none'} at trim code {code}, the code of the {source}",
-          flush=True)
+    code, status = recorded_code(process, seed, os.path.join(root, "trim", "codes.csv"))
+    print(f"mismatch: {process} seed {seed or 'none'} at trim code {code} ({status})", flush=True)
 
     levels = stimuli.trim_levels()
     deck = decks.stage_deck("Benhold mismatch sample", root, "trim", decks.record_stop(levels),
@@ -38,12 +67,8 @@ def main():
     decks.simulate(folder, "mismatch", deck)
     wave = read_raw(os.path.join(folder, "mismatch.raw"))
     records = take(extract(wave, vdd), stimuli.WARMUP, levels.size)
-    decision = measure.decision_code(records["dhi"], records["dlo"])
-    residue, _, _, _ = measure.residue_error(records["vin"], records["vres"], decision, stimuli.VREF)
-    decision_error = measure.decision_error(records["vin"], records["dhi"], records["dlo"])
 
-    print_figures({"within_2mv": int(residue <= LIMIT), "residue_error_mv": 1e3 * residue,
-                   "decision_error_mv": 1e3 * decision_error, "trim_code": code, "seed": int(seed or 0)})
+    print_figures({**figures(records, status), "trim_code": code, "seed": int(seed or 0)})
     return 0
 
 

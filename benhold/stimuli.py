@@ -26,8 +26,12 @@ def ramp_levels():
 
 
 def trim_levels():
-    """Short record of the trim search: each point in both signs."""
-    points = [0.49, 0.185, 0.13, 0.12, 0.065]
+    """Short record of the trim search and the mismatch samples: each point in both signs.
+
+    Full scale reverses sign from the first conversion to the second, and the decision
+    points sit 60 mV outside and inside each threshold.
+    """
+    points = [0.49, 0.185, 0.065]
     return np.array([sign * point for point in points for sign in (1, -1)])
 
 

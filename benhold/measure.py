@@ -99,6 +99,12 @@ def hold_error(vin, vhold):
     return float(np.max(np.abs(vhold - vin)))
 
 
+def common_mode_error(common, vcm):
+    """Largest |CM - VCM| over the conversions."""
+    common = _vector("common", common)
+    return float(np.max(np.abs(common - vcm)))
+
+
 def sfdr_db(samples, signal_bin=None):
     """SFDR of a coherent record: fundamental against the largest other bin, DC excluded."""
     samples = _vector("samples", samples)

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import decks, measure, stimuli, trim
 from .conversions import extract, print_figures, take
+from .post import common_mode_figures
 from .rawfile import read_raw
 
 LIMIT = 0.002
@@ -37,7 +38,6 @@ def recorded_code(process, seed, table):
 def figures(records, status):
     """Figures of one record; a rejected die fails its sample whatever its record shows."""
     outcome = trim.judge(records)
-    common = records["cm_hold"] - stimuli.VCM
     accepted = status == "trimmed"
     return {
         "within_2mv": int(accepted and outcome["residue_error"] <= LIMIT),
@@ -46,9 +46,8 @@ def figures(records, status):
         "rejected": int(not accepted),
         "residue_error_mv": 1e3 * outcome["residue_error"],
         "hold_error_mv": 1e3 * outcome["hold_error"],
-        "cm_strobe_offset_mv": 1e3 * float(np.mean(common)),
-        "cm_strobe_mv": 1e3 * float(np.max(np.abs(common))),
-        "cm_residue_mv": 1e3 * float(np.max(np.abs(records["cm_res"] - stimuli.VCM))),
+        "cm_strobe_offset_mv": 1e3 * float(np.mean(records["cm_hold"] - stimuli.VCM)),
+        **common_mode_figures(records),
     }
 
 

@@ -41,8 +41,8 @@ def power_mw(wave, vdd, start=200e-9):
 def common_mode_figures(records):
     """Worst distance of the output common mode from VCM at the strobe and at the residue instant."""
     return {
-        "cm_strobe_mv": 1e3 * float(np.max(np.abs(records["cm_hold"] - stimuli.VCM))),
-        "cm_residue_mv": 1e3 * float(np.max(np.abs(records["cm_res"] - stimuli.VCM))),
+        "cm_strobe_mv": 1e3 * measure.common_mode_error(records["cm_hold"], stimuli.VCM),
+        "cm_residue_mv": 1e3 * measure.common_mode_error(records["cm_res"], stimuli.VCM),
     }
 
 

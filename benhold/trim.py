@@ -35,9 +35,12 @@ def judge(records):
             "passed": passed}
 
 
+
 def judge_wave(wave, vdd):
     """Judge one code from its transient, after the warm-up conversions."""
-    return judge(take(extract(wave, vdd), stimuli.WARMUP, stimuli.trim_levels().size))
+    records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.trim_levels().size)
+    # The common mode is printed beside each code and not judged by the search
+    return {**judge(records), "common_mode": measure.common_mode_error(records["cm_hold"], stimuli.VCM)}
 
 
 def choose(passed):
@@ -69,8 +72,9 @@ def run(folder, root):
         outcome = judge_wave(read_raw(os.path.join(folder, f"trim_{code}.raw")), vdd)
         print(f"trim: code {code} hold {1e3 * outcome['hold_error']:.2f} mV, residue "
               f"{1e3 * outcome['residue_error']:.3f} mV, decisions "
-              f"{'right' if outcome['decisions_right'] else 'wrong'}, "
-              f"{'pass' if outcome['passed'] else 'fail'}", flush=True)
+              f"{'right' if outcome['decisions_right'] else 'wrong'}, common mode at the strobe "
+              f"{1e3 * outcome['common_mode']:.1f} mV, {'pass' if outcome['passed'] else 'fail'}",
+              flush=True)
         outcomes.append(outcome)
     return outcomes
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,43 @@ The plan was read against the specification and its limits by reviewers who had 
      - medium
      - DHI, DLO and the DAC selects come from the same latches, preset to D = 0 in p1. A late decision moves them all together, and DHI and DLO are sampled when P2E falls.
      - ``flash`` bench late-decision case, row ``flash_late_decision``.
+   * - R3-1
+     - The flash threshold follows the held output's common mode. Driven at VCM through 25 ohm, the flash alone decided at 156 mV, and three of 80 slow-corner mismatch samples put the upper threshold beyond 185 mV.
+     - high
+     - Switched-capacitor threshold. Each threshold lands within 10 mV of +-125 mV with the input common mode anywhere in VCM +- 30 mV, at every corner.
+     - ``flash`` bench at VCM and VCM +- 30 mV at the three corners, rows ``flash_threshold`` and ``flash_decisions``; row ``mismatch_decisions``.
+   * - R3-2
+     - A threshold pair in strong inversion cannot be built, because an nfet_01v8_lvt gate at the lower tap has at most 0.15 V of overdrive at ss, -40 C.
+     - high
+     - The threshold pair and its dummies are removed in favour of the switched-capacitor threshold.
+     - The same flash rows, and the ``flash`` bench at the crossed corners (``make crossed``).
+   * - R3-3
+     - The output common mode sat up to 55 mV off VCM at the fast corner and spread with a sigma of about 15 mV under mismatch, because the CMFB error against its replica was divided by no loop gain.
+     - high
+     - The common-mode loop is given gain, so the output common mode stays within 10 mV of VCM at the residue instant and 15 mV at the strobe, with a sigma of at most 5 mV.
+     - ``ramp`` and ``sine`` print ``cm_strobe_mv`` and ``cm_residue_mv`` (rows ``cm_strobe``, ``cm_residue``, ``cm_strobe_sine``, ``cm_residue_sine``); ``mismatch`` prints the common mode at the strobe (row ``mismatch_common_mode``); ``ota_loop`` under mismatch (row ``ota_cm_offset_sigma``).
+   * - R3-4
+     - Each hold started with a 100 mV common-mode dip, because the outputs were forced to VCM in p1 while the CMFB sense node was reset.
+     - medium
+     - The outputs are shorted together in p1 and the CMFB stays closed through the phase change.
+     - The common-mode rows of ``ramp`` and ``sine``, and the common mode at the strobe that ``make trim`` prints for every code.
+   * - R3-5
+     - The mismatch bench printed the spacing of its record's levels as a decision error.
+     - medium
+     - The mismatch bench prints ``decisions_right`` (D = +-1 at +-0.185 V, D = 0 at +-0.065 V).
+     - ``mismatch`` bench, row ``mismatch_decisions``; ``tests/test_mismatch.py``.
+   * - R3-6
+     - ``ota_loop`` read devices by instance name, which the extracted netlist renumbers.
+     - medium
+     - Headroom is taken from node voltages, and every inner net that a bench probes or breaks carries a label in the layout.
+     - ``ota_loop`` in the OTA's own configuration and in the whole-stage configuration, extracted.
+   * - R3-7
+     - The whole CI took 27 of its 30 minutes, and a mismatch sample about 90 s against 60 s.
+     - medium
+     - The trim and mismatch record is cut from 12 to 8 conversions and keeps the full-scale sign reversal and the four decision points.
+     - ``doc/cpu.rst`` and the CI wall time of a clean clone.
+   * - R3-8
+     - The trim windows ran off the top of the range (codes 5 to 7 at ff), because the hold delay range was too short for the residue to limit it.
+     - high
+     - The hold delay range is moved up to about 7 to 35 ns at typical, so both ends of each window fall inside it.
+     - ``make trim`` prints each window against the range rules; ``make ends`` at the supply and temperature ends; ``sfdr_hold`` at fast on the ff code.

@@ -1,33 +1,19 @@
-* Strong-arm comparator with threshold pair
+* Strong-arm comparator
 
-.subckt comparator inp inn refp refn clk outp outn vdd vss
+.subckt comparator inp inn clk outp outn vdd vss
 
-* Tail, 6/0.15, about 30 mV across it while the pairs integrate
+* Tail, 6/0.15, about 30 mV across it while the pair integrates
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Bleeder, 0.42/4, about 4 uA at typical
-* It keeps current in the pairs during reset, so the tail node starts near its evaluation level
-* and kicks the inputs less.
+* It keeps current in the pair during reset, so the tail node starts near its evaluation level.
 xbleed tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Input and threshold pairs, lvt 10/1
+* Input pair, lvt 10/1
 * lvt because a plain nfet_01v8 barely conducts at a 0.8 V gate at ss, cold. Area sets VT sigma
-* to 1.7 mV, with gm/ID near 9 at tt and 12 at ss for a 0.75 V gate-source voltage.
+* to 1.7 mV.
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrefn dp refn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrefp dn refp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* Kickback dummies, lvt 10/1.25
-* Each gate carries a shorted lvt device clocked at its source and drain. It gives back the
-* channel charge that its input device takes when the tail falls. The held output has no
-* low-impedance source at the strobe, so the charge must cancel in full: with 10/0.25 dummies
-* the output common mode fell 80 mV against the ladder taps and moved the thresholds to 157 mV.
-* At 10/1.25 the thresholds in the stage sit at 127 mV (typical), 142 mV (slow) and 117 mV (fast).
-xdinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrefp clk refp clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrefn clk refn clk vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Cross-coupled latch, NMOS 4/0.2 and PMOS 2/0.2
 * L 0.2 keeps the latch share of the offset near 2 mV and the 1 mV decision under 0.8 ns at ss.
@@ -36,7 +22,7 @@ xlnn ln lp dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.2 ad=1.16 as=1.16 pd=8.58 ps=8
 xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Reset to the supply, minimum size, 60 ns of reset per period
+* Reset to the supply, minimum size
 xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,6 +1,6 @@
 * 1.5-bit flash
 
-.subckt flash outp outn vrefp vrefn strobe p1 dac dhi dlo sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd vss
+.subckt flash outp outn vrefp vrefn strobe p1 p1b p1e p1eb hold holdb dac dhi dlo sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd vss
 
 * Reference ladder
 * Eight equal segments of about 6.4 kohm, 9.7 uA from the references at typical
@@ -16,17 +16,58 @@ xseg8 tap7 vrefn vss sky130_fd_pr__res_high_po_0p35 l=5.5
 * Tap decoupling
 * About 1.5 pF on each tap, 18 ns with the 12 kohm that the ladder presents there
 xdechi taphi vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xdecmid tapmid vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xdeclo taplo vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
+* Threshold capacitors, 250 fF
+* The top plate faces the comparator gate. The 10/1 gate adds about 80 fF, so the comparator
+* sees about three quarters of the input, and each output carries two of these in series
+* with their gates.
+xcaphip gatehip platehip sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcaphin gatehin platehin sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcaplop gatelop platelop sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcaplon gatelon platelon sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Store the taps in p1
+* The upper comparator takes taphi on its positive side and the lower one takes taplo, so
+* they see Vout - 125 mV and Vout + 125 mV. lvt transmission gates, because at ss, 1.62 V,
+* -40 C a single device of either type barely conducts near 0.8 V.
+xtaphipn platehip p1 taphi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtaphipp platehip p1b taphi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaphinn platehin p1 taplo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtaphinp platehin p1b taplo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaplopn platelop p1 taplo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtaplopp platelop p1b taplo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaplonn platelon p1 taphi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtaplonp platelon p1b taphi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Reset the gates to the mid tap
+* p1e opens these before p1 opens the tap side, so their charge injection is common mode.
+xrsthipn gatehip p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthipp gatehip p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsthinn gatehin p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthinp gatehin p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstlopn gatelop p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstlopp gatelop p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstlonn gatelon p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstlonp gatelon p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Connect the held output in the hold
+* Bootstrapped, so the charge each switch leaves on its plate barely depends on the output.
+xholdhip outp platehip hold holdb vdd vss bootstrap_switch w=1 cb=100f
+xholdhin outn platehin hold holdb vdd vss bootstrap_switch w=1 cb=100f
+xholdlop outp platelop hold holdb vdd vss bootstrap_switch w=1 cb=100f
+xholdlon outn platelon hold holdb vdd vss bootstrap_switch w=1 cb=100f
+
 * Strobe driver
-* Sized for a 100 ps edge into both comparators. A slower edge upsets the kickback dummies
-* and raises the thresholds by several mV.
-xstrobebar strobe strobeb vdd vss inv wn=2.0 wp=4.0
-xstrobebuf strobeb clk vdd vss inv wn=8.0 wp=16.0
+* The comparators fire only once holdb has risen, so the plates already float and neither
+* comparator kicks the held output or the other comparator.
+xclkgate strobe holdb clkb vdd vss nand2 wn=2.0 wp=2.0
+xclkbuf clkb clk vdd vss inv wn=4.0 wp=8.0
 
 * Comparators at +125 mV and -125 mV
-xcmphi outp outn taphi taplo clk abovehi belowhi vdd vss comparator
-xcmplo outp outn taplo taphi clk abovelo belowlo vdd vss comparator
+xcmphi gatehip gatehin clk abovehi belowhi vdd vss comparator
+xcmplo gatelop gatelon clk abovelo belowlo vdd vss comparator
 
 * Upper latch, cleared in p1
 * It also clears on the comparator's own below output, so it follows the final decision.
@@ -68,6 +109,17 @@ xsel4b sel4p sel4b vdd vss inv wn=1.0 wp=2.0
 cwclk clk vss 10f
 cwtaphi taphi vss 5f
 cwtaplo taplo vss 5f
+cwtapmid tapmid vss 5f
+cwhold hold vss 5f
+cwholdb holdb vss 5f
+cwgatehip gatehip vss 2f
+cwgatehin gatehin vss 2f
+cwgatelop gatelop vss 2f
+cwgatelon gatelon vss 2f
+cwplatehip platehip vss 5f
+cwplatehin platehin vss 5f
+cwplatelop platelop vss 5f
+cwplatelon platelon vss 5f
 cwqhi qhi vss 2f
 cwqhib qhib vss 2f
 cwqlo qlo vss 2f

@@ -19,7 +19,7 @@ xmdac inp inn xp xn outp outn vcm vcmx vrefp vrefn ph1 ph1b ph1e ph2 ph2b hold h
 xota xn xp outp outn vcm ota_bias ph1 ph1b ph2 ph2b vdd vss ota
 
 * Flash and DAC selects
-xflash outp outn vrefp vrefn strobe ph1 dac dhi dlo
+xflash outp outn vrefp vrefn strobe ph1 ph1b ph1e ph1eb hold holdb dac dhi dlo
 + sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd vss flash
 
 * Wire loads

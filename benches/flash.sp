@@ -41,6 +41,9 @@ vleveln leveln cmn pwl(0 0 150.5n 0 151.5n -0.0625 162n -0.0625 163n 0.1225 199.
 vtestp srcp levelp 0
 vtestn srcn leveln 0
 
+* Start each search with the plates at VCM, where the previous conversion leaves their mean
+.ic v(xdut.platehip)={vcm} v(xdut.platehin)={vcm} v(xdut.platelop)={vcm} v(xdut.platelon)={vcm}
+
 * Source impedance and the OTA's load on each output at the strobe
 rsrcp srcp outp {rsrc}
 rsrcn srcn outn {rsrc}

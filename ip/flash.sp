@@ -13,11 +13,11 @@ xseg6 taplo tap6 vss sky130_fd_pr__res_high_po_0p35 l=5.5
 xseg7 tap6 tap7 vss sky130_fd_pr__res_high_po_0p35 l=5.5
 xseg8 tap7 vrefn vss sky130_fd_pr__res_high_po_0p35 l=5.5
 
-* Tap decoupling
-* About 1.5 pF on each tap, 18 ns with the 12 kohm that the ladder presents there
-xdechi taphi vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xdecmid tapmid vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xdeclo taplo vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Tap decoupling, 0.4 pF
+* The plates take a charge from the taps at the start of each p1. With 0.4 pF the taps recover
+* within 6 ns against the 12 kohm of the ladder, where 1.5 pF left about 1 mV at the end of p1.
+xdechi taphi vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xdeclo taplo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Threshold capacitors, 250 fF
 * The top plate faces the comparator gate. The 10/1 gate adds about 80 fF, so the comparator
@@ -27,6 +27,15 @@ xcaphip gatehip platehip sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcaphin gatehin platehin sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcaplop gatelop platelop sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcaplon gatelon platelon sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Hold the plates, 33 fF
+* A plate left with only switch junctions follows the comparator's common-mode kick once the
+* hold ends, and the junctions turn part of that swing into an error that follows the output
+* common mode.
+xholdcaphip platehip vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xholdcaphin platehin vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xholdcaplop platelop vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xholdcaplon platelon vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Store the taps in p1
 * The upper comparator takes taphi on its positive side and the lower one takes taplo, so
@@ -41,16 +50,19 @@ xtaplopp platelop p1b taplo vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 xtaplonn platelon p1 taphi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtaplonp platelon p1b taphi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Reset the gates to the mid tap
-* p1e opens these before p1 opens the tap side, so their charge injection is common mode.
-xrsthipn gatehip p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsthipp gatehip p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsthinn gatehin p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsthinp gatehin p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrstlopn gatelop p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrstlopp gatelop p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrstlonn gatelon p1e tapmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrstlonp gatelon p1eb tapmid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Reset the gates to VREFP
+* The gates float once the hold ends and follow the tail down by about 0.2 V when the
+* comparator fires. Reset to 0.8 V, the lvt pair then had too little overdrive at ss, -40 C
+* to regenerate in time (1.8 ns for 1 mV), and VREFP brings that to 0.85 ns. p1e opens these
+* before p1 opens the tap side, so their charge injection is common mode.
+xrsthipn gatehip p1e vrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthipp gatehip p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsthinn gatehin p1e vrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsthinp gatehin p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstlopn gatelop p1e vrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstlopp gatelop p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstlonn gatelon p1e vrefp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstlonp gatelon p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Connect the held output in the hold
 * Bootstrapped, so the charge each switch leaves on its plate barely depends on the output.
@@ -109,7 +121,6 @@ xsel4b sel4p sel4b vdd vss inv wn=1.0 wp=2.0
 cwclk clk vss 10f
 cwtaphi taphi vss 5f
 cwtaplo taplo vss 5f
-cwtapmid tapmid vss 5f
 cwhold hold vss 5f
 cwholdb holdb vss 5f
 cwgatehip gatehip vss 2f

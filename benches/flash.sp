@@ -51,8 +51,8 @@ choldp outp 0 1.2p
 choldn outn 0 1.2p
 
 * Phases, each from a 50 ohm source through an inverter
-* Stage timing at typical: p1e falls 0.7 ns before p1, p2 and the hold rise 1.3 ns after p1
-* falls, and the hold ends 30 ps after the strobe rises.
+* Stage timing from the phase_gen bench at typical: p1e falls 0.7 ns before p1, p2 and the hold
+* rise 1.3 ns after p1 falls, and the hold ends 30 ps after the strobe rises.
 vp1src p1s 0 pulse({vdd} 0 1n 100p 100p 47.9n 100n)
 vp1bsrc p1bs 0 pulse(0 {vdd} 1n 100p 100p 47.9n 100n)
 vp1esrc p1es 0 pulse({vdd} 0 1n 100p 100p 47.2n 100n)

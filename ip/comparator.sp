@@ -2,7 +2,7 @@
 
 .subckt comparator inp inn clk outp outn vdd vss
 
-* Tail, 6/0.15, about 30 mV across it while the pair integrates
+* Tail, 6/0.15, about 40 mV across it at slow as the pair starts to integrate
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Bleeder, 0.42/4, about 4 uA at typical
@@ -10,8 +10,8 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xbleed tail vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Input pair, lvt 10/1
-* lvt because a plain nfet_01v8 barely conducts at a 0.8 V gate at ss, cold. Area sets VT sigma
-* to 1.7 mV.
+* The gates float once the flash's hold ends and fall to about 0.8 V when the tail falls, where
+* a plain nfet_01v8 barely conducts at ss, cold. Area sets VT sigma to 1.7 mV.
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -14,15 +14,16 @@ xseg7 tap6 tap7 vss sky130_fd_pr__res_high_po_0p35 l=5.5
 xseg8 tap7 vrefn vss sky130_fd_pr__res_high_po_0p35 l=5.5
 
 * Tap decoupling, 0.4 pF
-* The plates take a charge from the taps at the start of each p1. With 0.4 pF the taps recover
-* within 6 ns against the 12 kohm of the ladder, where 1.5 pF left about 1 mV at the end of p1.
+* The plates take a charge from the taps at the start of each p1. With 0.4 pF the tap difference
+* at p1e is within 0.04 mV of the unloaded ladder at slow, where 1.5 pF recovered too slowly and
+* left the thresholds 1.2 mV low.
 xdechi taphi vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xdeclo taplo vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Threshold capacitors, 250 fF
-* The top plate faces the comparator gate. The 10/1 gate adds about 80 fF, so the comparator
-* sees about three quarters of the input, and each output carries two of these in series
-* with their gates.
+* The top plate faces the comparator gate. Against the 10/1 gate the comparator sees 0.83 of the
+* input at typical. Each output carries two of them in series with their gates, about 200 fF of
+* differential load in the hold, where the threshold-pair flash put 270 fF on it.
 xcaphip gatehip platehip sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcaphin gatehin platehin sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcaplop gatelop platelop sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -40,7 +41,8 @@ xholdcaplon platelon vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Store the taps in p1
 * The upper comparator takes taphi on its positive side and the lower one takes taplo, so
 * they see Vout - 125 mV and Vout + 125 mV. lvt transmission gates, because at ss, 1.62 V,
-* -40 C a single device of either type barely conducts near 0.8 V.
+* -40 C a single device of either type barely conducts near 0.8 V. 2/0.5 with 4/0.35 is about
+* 6 kohm there.
 xtaphipn platehip p1 taphi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtaphipp platehip p1b taphi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtaphinn platehin p1 taplo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,6 +68,7 @@ xrstlonp gatelon p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 
 * Connect the held output in the hold
 * Bootstrapped, so the charge each switch leaves on its plate barely depends on the output.
+* The two on each output draw about 23 fC of common-mode charge from it as they turn on.
 xholdhip outp platehip hold holdb vdd vss bootstrap_switch w=1 cb=100f
 xholdhin outn platehin hold holdb vdd vss bootstrap_switch w=1 cb=100f
 xholdlop outp platelop hold holdb vdd vss bootstrap_switch w=1 cb=100f
@@ -73,7 +76,8 @@ xholdlon outn platelon hold holdb vdd vss bootstrap_switch w=1 cb=100f
 
 * Strobe driver
 * The comparators fire only once holdb has risen, so the plates already float and neither
-* comparator kicks the held output or the other comparator.
+* comparator kicks the held output or the other comparator. The clock rises 0.22 ns after
+* the strobe at typical and 0.29 ns at slow, with a 64 ps edge at typical.
 xclkgate strobe holdb clkb vdd vss nand2 wn=2.0 wp=2.0
 xclkbuf clkb clk vdd vss inv wn=4.0 wp=8.0
 

@@ -42,6 +42,8 @@ vgns gns0 0 {vdd+0.8}
 rgns gns0 gns 50
 vgnsb gnsb0 0 {vdd}
 rgnsb gnsb0 gnsb 50
+vgshort gshort0 0 0
+rgshort gshort0 gshort 50
 
 * Device under test
 * outp - outn = +A (inp - inn), so outn feeds back to inp and outp to inn.
@@ -113,6 +115,9 @@ xcnsna nsntopa nsbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcnsnb nsntopb nsbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnsbot nsbot gnsb vcmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=2.9 pd=21 ps=21 nf=2
 
+* Output short, on in p1
+xswshort outp gshort outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Comparator inputs and wire loads, estimated
 ccompp outp 0 30f
 ccompn outn 0 30f
@@ -121,29 +126,82 @@ cwoutn outn 0 10f
 cwxp xp 0 5f
 cwxn xn 0 5f
 
+* Saturation replicas
+* Each replica takes the gate, drain and bulk voltages of one OTA device against its source from node
+* voltages, so that headroom reads the same on the drawn block, whose devices are renumbered. The
+* replicas only sense, and load no OTA node.
+.subckt replica_nfet drain gate source bulk w=1 l=1 nf=1
+edrain d 0 drain source 1
+egate g 0 gate source 1
+ebulk b 0 bulk source 1
+xm d g 0 b sky130_fd_pr__nfet_01v8 w={w} l={l} nf={nf} ad={0.145*w} as={0.145*w} pd={2*w} ps={2*w}
+.ends replica_nfet
+.subckt replica_pfet drain gate source bulk w=1 l=1 nf=1
+edrain d 0 drain source 1
+egate g 0 gate source 1
+ebulk b 0 bulk source 1
+xm d g 0 b sky130_fd_pr__pfet_01v8 w={w} l={l} nf={nf} ad={0.145*w} as={0.145*w} pd={2*w} ps={2*w}
+.ends replica_pfet
+.subckt replica_pfet_lvt drain gate source bulk w=1 l=1 nf=1
+edrain d 0 drain source 1
+egate g 0 gate source 1
+ebulk b 0 bulk source 1
+xm d g 0 b sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={0.145*w} as={0.145*w} pd={2*w} ps={2*w}
+.ends replica_pfet_lvt
+
+* Inner OTA nets that this bench reads or breaks, labelled in the layout:
+* vcmfb, cmgate (common-mode loop break), vcmref (sense node operating point),
+* tail, fold1, fold2, up1, up2, vbn, vbp, vcp, vcn1, vcn2, bt1, bt2, rtail (headroom)
+xrtail xota.tail otabias vdd vdd replica_pfet_lvt w=260 l=1 nf=26
+xrpair1 xota.fold1 inp xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
+xrpair2 xota.fold2 inn xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
+xrsink1 xota.fold1 xota.vbn vss vss replica_nfet w=140 l=2 nf=14
+xrsink2 xota.fold2 xota.vbn vss vss replica_nfet w=140 l=2 nf=14
+xrncas1 outn xota.vcn1 xota.fold1 vss replica_nfet w=24 l=0.5 nf=2
+xrncas2 outp xota.vcn2 xota.fold2 vss replica_nfet w=24 l=0.5 nf=2
+xrpcas1 outn xota.vcp xota.up1 xota.up1 replica_pfet_lvt w=130 l=1 nf=12
+xrpcas2 outp xota.vcp xota.up2 xota.up2 replica_pfet_lvt w=130 l=1 nf=12
+xrtop1 xota.up1 xota.vbp vdd vdd replica_pfet w=55 l=2 nf=6
+xrtop2 xota.up2 xota.vbp vdd vdd replica_pfet w=55 l=2 nf=6
+xrcmfb1 xota.up1 xota.cmgate vdd vdd replica_pfet w=28 l=1 nf=2
+xrcmfb2 xota.up2 xota.cmgate vdd vdd replica_pfet w=28 l=1 nf=2
+xrboost1 xota.bt1 xota.vbn vss vss replica_nfet w=14 l=2 nf=1
+xrboost2 xota.bt2 xota.vbn vss vss replica_nfet w=14 l=2 nf=1
+xrbuffer xota.rtail otabias vdd vdd replica_pfet_lvt w=4 l=1 nf=1
+
 .control
 set noaskquit
 
 * Operating point, power and headroom
 op
+
+* Keep the switch drive levels as strings
+* alter takes no .param expression, so a level written as {vdd+0.8} would leave the source at 0 V.
+let on_level = v(vdd)
+let boost_level = v(vdd) + 0.8
+set on_level = "$&on_level"
+set boost_level = "$&boost_level"
 let power_mw = -i(vdd) * v(vdd) * 1e3
 let cm_offset_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
 let gcm = -i(vrreplica) / 0.1
 set gcm = "$&gcm"
-let margin = vector(13)
-let margin[0] = abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[1] = abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[2] = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[3] = abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[4] = abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[5] = abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[6] = abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[7] = abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[8] = abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin[9] = abs(@m.xota.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm11.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[10] = abs(@m.xota.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm12.msky130_fd_pr__pfet_01v8[vdsat])
-let margin[11] = abs(@m.xota.xmbt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmbt1.msky130_fd_pr__nfet_01v8[vdsat])
-let margin[12] = abs(@m.xota.xmbt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmbt2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = vector(16)
+let margin[0] = abs(v(xrtail.d)) - abs(@m.xrtail.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[1] = abs(v(xrpair1.d)) - abs(@m.xrpair1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[2] = abs(v(xrpair2.d)) - abs(@m.xrpair2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[3] = abs(v(xrsink1.d)) - abs(@m.xrsink1.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[4] = abs(v(xrsink2.d)) - abs(@m.xrsink2.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[5] = abs(v(xrncas1.d)) - abs(@m.xrncas1.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[6] = abs(v(xrncas2.d)) - abs(@m.xrncas2.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[7] = abs(v(xrpcas1.d)) - abs(@m.xrpcas1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[8] = abs(v(xrpcas2.d)) - abs(@m.xrpcas2.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin[9] = abs(v(xrtop1.d)) - abs(@m.xrtop1.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let margin[10] = abs(v(xrtop2.d)) - abs(@m.xrtop2.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let margin[11] = abs(v(xrcmfb1.d)) - abs(@m.xrcmfb1.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let margin[12] = abs(v(xrcmfb2.d)) - abs(@m.xrcmfb2.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let margin[13] = abs(v(xrboost1.d)) - abs(@m.xrboost1.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[14] = abs(v(xrboost2.d)) - abs(@m.xrboost2.xm.msky130_fd_pr__nfet_01v8[vdsat])
+let margin[15] = abs(v(xrbuffer.d)) - abs(@m.xrbuffer.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom_mv = vecmin(margin) * 1e3
 set headroom_mv = "$&headroom_mv"
 set power_mw = "$&power_mw"
@@ -204,7 +262,7 @@ set pm_cm_amplify_deg = "$&pm_cm_amplify_deg"
 set ugf_cm_amplify_mhz = "$&ugf_cm_amplify_mhz"
 
 * Move the Cs halves from the references to the outputs
-alter vghold dc = {vdd+0.8}
+alter vghold dc = $boost_level
 alter vgdacp dc = 0
 alter vgdacn dc = 0
 
@@ -288,19 +346,57 @@ set ugf_edge_mhz = "$&ugf_edge_mhz"
 set pm_edge_deg = "$&pm_edge_deg"
 set gain_edge_db = "$&gain_edge_db"
 
+* Sampling state, p1 on, outputs shorted, Cs, Cf and the next stage off
+alter vtarget dc = 0
+alter vp1 dc = $on_level
+alter vp1b dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $on_level
+alter vgshort dc = $boost_level
+alter vgcf dc = 0
+alter vghold dc = 0
+alter vgns dc = 0
+alter vgnsb dc = 0
+
+* Common-mode loop, sampling state
+alter @icmv[acmag] = $gcm
+ac dec 20 10 10g
+set voltage_plot = $curplot
+alter @icmv[acmag] = 0
+alter @icmi[acmag] = 1
+ac dec 20 10 10g
+alter @icmi[acmag] = 0
+let tv = -{$voltage_plot}.v(xota.vcmfb) / ({$voltage_plot}.v(xota.vcmfb) + 1)
+let ir = (v(xota.vcmfb) - v(xota.cmgate)) * $gcm
+let ti = (1 - ir) / ir
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_cm_sample when loop_db=0 fall=1
+meas ac phase_cm_sample find loop_deg at=ugf_cm_sample
+let pm_cm_sample_deg = 180 + phase_cm_sample
+let ugf_cm_sample_mhz = ugf_cm_sample / 1e6
+set pm_cm_sample_deg = "$&pm_cm_sample_deg"
+set ugf_cm_sample_mhz = "$&ugf_cm_sample_mhz"
+
 * Report
 let gains = vector(2)
 let gains[0] = $gain_half_db
 let gains[1] = $gain_edge_db
 let dc_gain_db = vecmin(gains)
-let phases = vector(2)
+let phases = vector(3)
 let phases[0] = $pm_cm_amplify_deg
 let phases[1] = $pm_cm_hold_deg
+let phases[2] = $pm_cm_sample_deg
 let cm_pm_deg = vecmin(phases)
 echo gain_center_db = $gain_half_db
 echo gain_edge_db = $gain_edge_db
 echo ugf_cm_amplify_mhz = $ugf_cm_amplify_mhz
 echo ugf_cm_hold_mhz = $ugf_cm_hold_mhz
+echo ugf_cm_sample_mhz = $ugf_cm_sample_mhz
+echo pm_cm_amplify_deg = $pm_cm_amplify_deg
+echo pm_cm_hold_deg = $pm_cm_hold_deg
+echo pm_cm_sample_deg = $pm_cm_sample_deg
 echo cm_offset_mv = $cm_offset_mv
 print dc_gain_db cm_pm_deg
 echo pm_half_deg = $pm_half_deg

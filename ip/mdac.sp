@@ -31,9 +31,9 @@ xhbp outp tbp hold holdb vdd vss bootstrap_switch w=6 cb=250f
 xhan outn tan hold holdb vdd vss bootstrap_switch w=6 cb=250f
 xhbn outn tbn hold holdb vdd vss bootstrap_switch w=6 cb=250f
 
-* Output reset to VCM while sampling
-xrsp vcm outp p1 p1b vdd vss bootstrap_switch w=6 cb=250f
-xrsn vcm outn p1 p1b vdd vss bootstrap_switch w=6 cb=250f
+* Output short while sampling
+* The outputs are tied to each other, not to VCM, so the common-mode loop keeps control through p1
+xrs outp outn p1 p1b vdd vss bootstrap_switch w=2 cb=30f
 
 * DAC switches
 * VREFP through lvt PMOS with body at VREFP, 247 ohm at ss, 1.62 V, -40 C

@@ -67,53 +67,76 @@ xcb2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ density of the fixed top sources
 
-* Common-mode reference
-xmbr vcmref vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
-xmpr vcmref vcmref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ density of the CMFB share
-
 * PMOS cascode bias
 * The drop across the resistor sets the VDS of the top sources to about 0.42 V.
 xmbq vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
 xmcp vcp vcp uref uref sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ density of the PMOS cascodes
 xruref vdd uref vss sky130_fd_pr__res_high_po_0p35 l=38
+xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ holds vcp against the common-mode swing of up1 and up2, which the cascode gates carry into it
 
-* CMFB sense capacitors
-xc1p outp vcmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc1n outn vcmfb sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Refresh reference
+* vcmref follows cmgate through a two-stage unity-gain buffer. The refreshed capacitors hold VCM against
+* vcmref, so the loop settles where its own control voltage equals vcmref and only the buffer offset
+* reaches the output common mode. A replica diode here left every mirror error undivided.
+xmrt rtail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA, slews vcmref by 0.45 V in about 40 ns
+xmr1 rd1 vcmref rtail rtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for slew, area for offset
+xmr2 rd2 cmgate rtail rtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for slew, area for offset
+xmr3 rd1 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
+xmr4 rd2 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
+xmr6 vcmref rd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ density of the mirror, so both pair drains sit at one VGS
+xmr7 vcmref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA, keeps the output pole above 60 MHz with pair a on vcmref
+xrrz rd2 rz vss sky130_fd_pr__res_high_po_0p35 l=2 $ moves the compensation zero into the left half plane
+xcrc rz vcmref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, no peaking with 70 to 500 fF on vcmref
+
+* Sense capacitor pairs
+* Pair a senses the outputs in p2 while pair b is refreshed to VCM against vcmref, and the roles swap
+* in p1. The sense node always hangs on a freshly refreshed pair, so the loop works in both phases,
+* and a wrong start is corrected within a phase or two without ever resetting the sense node.
+xcap capt capb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcan cant canb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbp cbpt cbpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcbn cbnt cbnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CMFB control resistor
 * Isolates the sense node from the gates, which also gives the common-mode loop a linear break point for its loop-gain bench.
 xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=2
 
-* Refreshed capacitors
-xc2p c2pt c2pb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2n c2nt c2nb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* Pair a to the outputs and the sense node, on in p2
+* The output and VCM switches see 0.55 to 1.05 V, so each is an lvt transmission gate with its
+* bodies tied to the driven net. The sense and vcmref sides stay between 0.3 and 0.9 V, where a
+* small NMOS alone conducts at every corner and injects the least charge. Its body sits at vbp, which
+* is within 40 mV of the settled control voltage at every corner, so junction leakage holds the sense
+* node near its working point when the loop is open, at the operating point and at power-up.
+xnaop capt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpaop capt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnaon cant p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpaon cant p2b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnasp capb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnasn canb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Output-side switches, on in p2
-* Every switch here sits between 0.3 and 1.6 V, so each is an lvt transmission gate with its bodies tied to the driven net.
-xnap c2pt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpap c2pt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnan c2nt p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpan c2nt p2b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbp c2pb p2 vcmfb vcmfb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbp c2pb p2b vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnbn c2nb p2 vcmfb vcmfb sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbn c2nb p2b vcmfb vcmfb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Pair a to VCM and vcmref, on in p1
+xnacp capt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpacp capt p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnacn cant p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpacn cant p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnarp capb p1 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnarn canb p1 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Reference-side switches, on in p1
-xncp c2pt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcp c2pt p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncn c2nt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcn c2nt p1b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndp c2pb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdp c2pb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndn c2nb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdn c2nb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Pair b to the outputs and the sense node, on in p1
+xnbop cbpt p1 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbop cbpt p1b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbon cbnt p1 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbon cbnt p1b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbsp cbpb p1 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbsn cbnb p1 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Sense node reset, on in p1
-* While the outputs are reset to VCM this puts C1 at its settled charge, so the loop needs no start-up cycles.
-xnrs vcmfb p1 vcmref vcmref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprs vcmfb p1b vcmref vcmref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Pair b to VCM and vcmref, on in p2
+xnbcp cbpt p2 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbcp cbpt p2b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbcn cbnt p2 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbcn cbnt p2b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnbrp cbpb p2 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnbrn cbnb p2 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Wire loads
 cwoutp outp vss 10f

@@ -79,14 +79,14 @@ xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ holds vcp against the commo
 * vcmref, so the loop settles where its own control voltage equals vcmref and only the buffer offset
 * reaches the output common mode. A replica diode here left every mirror error undivided.
 xmrt rtail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA, slews vcmref by 0.45 V in about 40 ns
-xmr1 rd1 vcmref rtail rtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for slew, area for offset
-xmr2 rd2 cmgate rtail rtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion for slew, area for offset
+xmr1 rd1 vcmref rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ moderate inversion for slew, area for offset
+xmr2 rd2 cmgate rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ moderate inversion for slew, area for offset
 xmr3 rd1 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
 xmr4 rd2 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
 xmr6 vcmref rd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ density of the mirror, so both pair drains sit at one VGS
 xmr7 vcmref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA, keeps the output pole above 60 MHz with pair a on vcmref
 xrrz rd2 rz vss sky130_fd_pr__res_high_po_0p35 l=2 $ moves the compensation zero into the left half plane
-xcrc rz vcmref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, no peaking with 70 to 500 fF on vcmref
+xcrc rz vcmref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, peaking under 1.5 dB with 70 to 900 fF on vcmref
 
 * Sense capacitor pairs
 * Pair a senses the outputs in p2 while pair b is refreshed to VCM against vcmref, and the roles swap
@@ -99,7 +99,7 @@ xcbn cbnt cbnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * CMFB control resistor
 * Isolates the sense node from the gates, which also gives the common-mode loop a linear break point for its loop-gain bench.
-xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=2
+xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.5
 
 * Pair a to the outputs and the sense node, on in p2
 * The output and VCM switches see 0.55 to 1.05 V, so each is an lvt transmission gate with its

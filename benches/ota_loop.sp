@@ -161,13 +161,13 @@ xrncas1 outn xota.vcn1 xota.fold1 vss replica_nfet w=24 l=0.5 nf=2
 xrncas2 outp xota.vcn2 xota.fold2 vss replica_nfet w=24 l=0.5 nf=2
 xrpcas1 outn xota.vcp xota.up1 xota.up1 replica_pfet_lvt w=130 l=1 nf=12
 xrpcas2 outp xota.vcp xota.up2 xota.up2 replica_pfet_lvt w=130 l=1 nf=12
-xrtop1 xota.up1 xota.vbp vdd vdd replica_pfet w=55 l=2 nf=6
-xrtop2 xota.up2 xota.vbp vdd vdd replica_pfet w=55 l=2 nf=6
-xrcmfb1 xota.up1 xota.cmgate vdd vdd replica_pfet w=28 l=1 nf=2
-xrcmfb2 xota.up2 xota.cmgate vdd vdd replica_pfet w=28 l=1 nf=2
+xrtop1 xota.up1 xota.vbp vdd vdd replica_pfet w=40 l=2 nf=4
+xrtop2 xota.up2 xota.vbp vdd vdd replica_pfet w=40 l=2 nf=4
+xrcmfb1 xota.up1 xota.cmgate vdd vdd replica_pfet w=36 l=1 nf=4
+xrcmfb2 xota.up2 xota.cmgate vdd vdd replica_pfet w=36 l=1 nf=4
 xrboost1 xota.bt1 xota.vbn vss vss replica_nfet w=14 l=2 nf=1
 xrboost2 xota.bt2 xota.vbn vss vss replica_nfet w=14 l=2 nf=1
-xrbuffer xota.rtail otabias vdd vdd replica_pfet_lvt w=4 l=1 nf=1
+xrbuffer xota.rtail otabias vdd vdd replica_pfet_lvt w=12 l=1 nf=1
 
 .control
 set noaskquit

@@ -23,10 +23,10 @@ xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.
 xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.85 pd=133.6 ps=133.6 $ 70 uA, gm/ID 11, lvt so that vcp stays above 0.4 V at ss
 
 * Top current sources
-xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=2 nf=6 ad=7.975 as=7.975 pd=56.8 ps=56.8 $ fixed 35 uA, gm/ID 10, L 2 for drain resistance
-xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=55 l=2 nf=6 ad=7.975 as=7.975 pd=56.8 ps=56.8 $ fixed 35 uA, gm/ID 10, L 2 for drain resistance
-xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ CMFB share, 35 uA, short L keeps the control node light
-xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=1 nf=2 ad=4.06 as=4.06 pd=28.6 ps=28.6 $ CMFB share, 35 uA, short L keeps the control node light
+xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ fixed 25 uA, gm/ID 10, L 2 for drain resistance
+xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ fixed 25 uA, gm/ID 10, L 2 for drain resistance
+xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
+xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
 
 * Sink bias
 xmbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
@@ -78,35 +78,35 @@ xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ holds vcp against the commo
 * vcmref follows cmgate through a two-stage unity-gain buffer. The refreshed capacitors hold VCM against
 * vcmref, so the loop settles where its own control voltage equals vcmref and only the buffer offset
 * reaches the output common mode. A replica diode here left every mirror error undivided.
-xmrt rtail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA, slews vcmref by 0.45 V in about 40 ns
-xmr1 rd1 vcmref rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ moderate inversion for slew, area for offset
-xmr2 rd2 cmgate rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ moderate inversion for slew, area for offset
-xmr3 rd1 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
-xmr4 rd2 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, so its mismatch counts less
+xmrt rtail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA
+xmr1 rd1 vcmref rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ area sets the output common-mode spread
+xmr2 rd2 cmgate rtail rtail sky130_fd_pr__pfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ area sets the output common-mode spread
+xmr3 rd1 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, low gm/ID, so its mismatch counts less
+xmr4 rd2 rd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long, low gm/ID, so its mismatch counts less
 xmr6 vcmref rd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ density of the mirror, so both pair drains sit at one VGS
-xmr7 vcmref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA, keeps the output pole above 60 MHz with pair a on vcmref
+xmr7 vcmref ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA, for the output pole with pair a on vcmref in p1
 xrrz rd2 rz vss sky130_fd_pr__res_high_po_0p35 l=2 $ moves the compensation zero into the left half plane
-xcrc rz vcmref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, peaking under 1.5 dB with 70 to 900 fF on vcmref
+xcrc rz vcmref sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, for loads up to the 0.9 pF of pair a in p1
 
 * Sense capacitor pairs
 * Pair a senses the outputs in p2 while pair b is refreshed to VCM against vcmref, and the roles swap
 * in p1. The sense node always hangs on a freshly refreshed pair, so the loop works in both phases,
 * and a wrong start is corrected within a phase or two without ever resetting the sense node.
-xcap capt capb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcan cant canb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcbp cbpt cbpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcbn cbnt cbnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcap capt capb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ large, for loop speed in p2, where Cs, Cf and the next stage load the outputs
+xcan cant canb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ large, for loop speed in p2, where Cs, Cf and the next stage load the outputs
+xcbp cbpt cbpb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ small, because the outputs are light in p1 and a larger pair cost phase margin there
+xcbn cbnt cbnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ small, because the outputs are light in p1 and a larger pair cost phase margin there
 
 * CMFB control resistor
-* Isolates the sense node from the gates, which also gives the common-mode loop a linear break point for its loop-gain bench.
+* Keeps the sense node and the gates two nets, so that the loop-gain bench can break the common-mode loop here.
 xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.5
 
 * Pair a to the outputs and the sense node, on in p2
 * The output and VCM switches see 0.55 to 1.05 V, so each is an lvt transmission gate with its
 * bodies tied to the driven net. The sense and vcmref sides stay between 0.3 and 0.9 V, where a
-* small NMOS alone conducts at every corner and injects the least charge. Its body sits at vbp, which
-* is within 40 mV of the settled control voltage at every corner, so junction leakage holds the sense
-* node near its working point when the loop is open, at the operating point and at power-up.
+* small NMOS alone conducts at every corner and injects the least charge. Its body sits at vbp, within
+* 40 mV of the settled control voltage at every corner, because at the DC operating point junction
+* leakage is all that reaches the sense node, and a body at vss started it, and vcmref, near 0 V.
 xnaop capt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpaop capt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnaon cant p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

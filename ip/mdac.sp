@@ -33,7 +33,7 @@ xhbn outn tbn hold holdb vdd vss bootstrap_switch w=6 cb=250f
 
 * Output short while sampling
 * The outputs are tied to each other, not to VCM, so the common-mode loop keeps control through p1
-xrs outp outn p1 p1b vdd vss bootstrap_switch w=2 cb=30f
+xrs outp outn p1 p1b vdd vss bootstrap_switch w=2 cb=30f $ small, as it carries only the OTA offset current and its boost capacitor charges from OUTP
 
 * DAC switches
 * VREFP through lvt PMOS with body at VREFP, 247 ohm at ss, 1.62 V, -40 C

@@ -105,8 +105,8 @@ xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.5
 * The output and VCM switches see 0.55 to 1.05 V, so each is an lvt transmission gate with its
 * bodies tied to the driven net. The sense and vcmref sides stay between 0.3 and 0.9 V, where a
 * small NMOS alone conducts at every corner and injects the least charge. Its body sits at vbp, within
-* 40 mV of the settled control voltage at every corner, because at the DC operating point junction
-* leakage is all that reaches the sense node, and a body at vss started it, and vcmref, near 0 V.
+* 40 mV of the settled control voltage at every corner. At the DC operating point only junction leakage
+* reaches the sense node, and with the body at vss the sense node and vcmref started near 0 V.
 xnaop capt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpaop capt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnaon cant p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,12 +36,15 @@ def _node(wave, name):
     raise MeasureError(f"node {name} is missing from the waveform")
 
 
+READ_LEVEL = 0.9
+
+
 def extract(wave, vdd, source=None, start=0.0):
     """Sample every complete conversion of a transient.
 
     wave holds time, src_p, src_n, outp, outn, dhi, dlo, p2e and the inner
     xdut.ph1e and xdut.strobe. A conversion is sampled when ph1e falls, compared
-    when the strobe rises and read when P2E falls. The output common mode is
+    when the strobe rises and read when P2E falls, as it crosses 90 % of the supply. The output common mode is
     taken at the strobe (cm_hold) and when P2E falls (cm_res). source(t), if given, replaces
     the saved source difference (for an analytic stimulus). Conversions sampled
     before `start` are left out.
@@ -53,7 +56,9 @@ def extract(wave, vdd, source=None, start=0.0):
     sample = crossings(time, _node(wave, "xdut.ph1e"), level, rising=False)
     sample = sample[sample >= start]
     strobe = crossings(time, _node(wave, "xdut.strobe"), level, rising=True)
-    read = crossings(time, _node(wave, "p2e"), level, rising=False)
+    # Read as P2E starts to fall, before the next stage's bottom-plate switches inject their
+    # charge, which steps the output common mode by about 13 mV during the edge
+    read = crossings(time, _node(wave, "p2e"), READ_LEVEL * vdd, rising=False)
 
     records = []
     for index, instant in enumerate(sample):

@@ -157,3 +157,17 @@ def test_common_mode_needs_both_outputs():
     del wave["v(outn)"]
     with pytest.raises(MeasureError):
         extract(wave, VDD)
+
+
+def test_residue_is_read_as_p2e_starts_to_fall():
+    wave = synthetic([0.2, 0.3])
+    time = wave["time"]
+    for start in (103.2 * NS, 203.2 * NS):
+        edge = (time >= start) & (time < start + NS)
+        wave["v(p2e)"][edge] = VDD * (1 - (time[edge] - start) / NS)
+        kicked = (time >= start + 0.5 * NS) & (time < start + 1.5 * NS)
+        wave["v(outp)"][kicked] -= 0.013
+        wave["v(outn)"][kicked] -= 0.013
+    records = extract(wave, VDD)
+    assert records["cm_res"] == pytest.approx([0.8, 0.8], abs=1e-9)
+    assert records["vres"] == pytest.approx([2 * 0.2 - 0.25, 2 * 0.3 - 0.25], abs=1e-9)

@@ -91,14 +91,17 @@ cp2e_out p2e_out 0 0.2p
 .meas tran strobe_rise5 when v(strobe)={half} rise=1 td=750n
 .meas tran strobe_rise6 when v(strobe)={half} rise=1 td=850n
 .meas tran strobe_rise7 when v(strobe)={half} rise=1 td=950n
-.meas tran dt_code0_ns param='(strobe_rise0 - p2_rise0)*1e9'
-.meas tran dt_code1_ns param='(strobe_rise1 - p2_rise1)*1e9'
-.meas tran dt_code2_ns param='(strobe_rise2 - p2_rise2)*1e9'
-.meas tran dt_code3_ns param='(strobe_rise3 - p2_rise3)*1e9'
-.meas tran dt_code4_ns param='(strobe_rise4 - p2_rise4)*1e9'
-.meas tran dt_code5_ns param='(strobe_rise5 - p2_rise5)*1e9'
-.meas tran dt_code6_ns param='(strobe_rise6 - p2_rise6)*1e9'
-.meas tran dt_code7_ns param='(strobe_rise7 - p2_rise7)*1e9'
+.meas tran delay_code0_ns param='(strobe_rise0 - p2_rise0)*1e9'
+.meas tran delay_code1_ns param='(strobe_rise1 - p2_rise1)*1e9'
+.meas tran delay_code2_ns param='(strobe_rise2 - p2_rise2)*1e9'
+.meas tran delay_code3_ns param='(strobe_rise3 - p2_rise3)*1e9'
+.meas tran delay_code4_ns param='(strobe_rise4 - p2_rise4)*1e9'
+.meas tran delay_code5_ns param='(strobe_rise5 - p2_rise5)*1e9'
+.meas tran delay_code6_ns param='(strobe_rise6 - p2_rise6)*1e9'
+.meas tran delay_code7_ns param='(strobe_rise7 - p2_rise7)*1e9'
+.meas tran delay_step_min_ns param='min(min(min(delay_code1_ns - delay_code0_ns, delay_code2_ns - delay_code1_ns),
++ min(delay_code3_ns - delay_code2_ns, delay_code4_ns - delay_code3_ns)), min(min(delay_code5_ns - delay_code4_ns,
++ delay_code6_ns - delay_code5_ns), delay_code7_ns - delay_code6_ns))'
 
 * Average the supply power over period 1, bias current included
 .meas tran supply_current avg i(vsupply) from=100n to=200n

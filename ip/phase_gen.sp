@@ -76,31 +76,34 @@ xo2ec out2e_mid p2e_out vdd vss inv wn=7 wp=14
 
 * Mirror the bias current
 * lvt devices keep the diode at 0.92 V at the slow corner, leaving the bias
-* block's NMOS output 0.7 V.
+* block's NMOS output 0.7 V. The ramps charge from the same IBIAS, through
+* the same lvt L 1 mirror, as the OTA tail, so Δt follows the hold's slewing.
 xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, VSG 0.75 V, L 1 for matching
 xmsource1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 into the hold ramp
 xmsource2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 into the decision ramp
+xmload1 detect1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA detector load
+xmload2 detect2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA detector load
 
 * Ramp for the hold delay
-* The ramp charges at 10 uA from the p2 edge and resets at full speed when p2
-* falls. The delay table gives 89 ps/fF at 10 uA.
+* The ramp charges at 10 uA from the p2 edge and resets when p2 falls. The
+* delay table gives 0.19 ns/um2 of MIM at typical.
 xmswitch1 ramp1 late2_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clears 140 fF in 1 ns
-xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 27 fF, 3 ns at code 0
+xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clears 0.3 pF from VDD in about 3 ns
+xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 7 ns at code 0
 
-* Switch in the trim capacitors, 27 fF a step
+* Switch in the trim capacitors, 4 ns a step
 * An off bit leaves its bottom plate floating, so it adds only the switch
 * junction in series with the ramp.
-xctrim0 ramp1 bottom0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 2.4 ns a code
-xctrim1a ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xctrim1b ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xctrim2a ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xctrim2b ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xctrim2c ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xctrim2d ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xmtrim0 bottom0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 kohm, 0.05 ns with 27 fF
+xctrim0 ramp1 bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4  $ 39 fF
+xctrim1a ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xctrim1b ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xctrim2a ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xctrim2b ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xctrim2c ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xctrim2d ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xmtrim0 bottom0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 kohm, 0.08 ns with 39 fF
 xmtrim1 bottom1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtrim2 bottom2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same time constant with 108 fF
+xmtrim2 bottom2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer the trim pins
 xtr0a trim0 trim0_n vdd vss inv wn=0.5 wp=1
@@ -111,14 +114,20 @@ xtr2a trim2 trim2_n vdd vss inv wn=0.5 wp=1
 xtr2b trim2_n trim2_on vdd vss inv wn=0.5 wp=1
 
 * Detect the hold ramp
-xdet1 ramp1 sense1 vdd vss inv wn=0.42 wp=0.84  $ minimum load on the ramp
-xdet1b sense1 decided vdd vss inv wn=0.5 wp=1
+* An nfet against a 10 uA load trips at its VGS for 13 uA a square, near its
+* zero temperature coefficient point, so the threshold does not follow VDD.
+xmdetect1 detect1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.92 V at typical
+xdet1a detect1 detect1_n vdd vss inv wn=0.5 wp=1
+xdet1b detect1_n sense1 vdd vss inv wn=0.5 wp=1
+xdet1c sense1 decided vdd vss inv wn=0.5 wp=1
 
 * Ramp for the decision delay
 xmswitch2 ramp2 sense1 tail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmreset2 ramp2 sense1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcdecision ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, 1.5 ns
-xdet2 ramp2 sense2 vdd vss inv wn=0.42 wp=0.84
+xcdecision ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9 fF, 1.5 ns
+xmdetect2 detect2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdet2a detect2 detect2_n vdd vss inv wn=0.5 wp=1
+xdet2b detect2_n sense2 vdd vss inv wn=0.5 wp=1
 
 * Gate the hold, strobe and dac windows with p2
 xhold late2_n decided hold_raw vdd vss nor2 wn=0.5 wp=2

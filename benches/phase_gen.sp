@@ -49,6 +49,7 @@ cp2_out p2_out 0 0.2p
 cp2e_out p2e_out 0 0.2p
 
 .save v(p1) v(p1e) v(p2) v(p2e) v(hold) v(strobe) v(dac) i(vsupply)
++ v(xdut.reference) v(xdut.reference_clear) v(xdut.reference_charge_n)
 .tran 50p 1010n
 
 * Time the edges of period 1
@@ -73,6 +74,20 @@ cp2e_out p2e_out 0 0.2p
 .meas tran hold_dac_gap_ns param='(dac_rise - hold_fall)*1e9'
 .meas tran p1_edge_ps param='p1_edge*1e12'
 .meas tran hold_edge_ps param='hold_edge*1e12'
+
+* Check the reference clear in period 1
+.meas tran clear_rise when v(xdut.reference_clear)={half} rise=1 td=100n
+.meas tran clear_fall when v(xdut.reference_clear)={half} fall=1 td=100n
+.meas tran clear_ns param='(clear_fall - clear_rise)*1e9'
+.meas tran reference_left find v(xdut.reference) when v(xdut.reference_charge_n)={half} fall=1 td=100n
+.meas tran reference_left_mv param='reference_left*1e3'
+.meas tran reference_top find v(xdut.reference) when v(xdut.reference_charge_n)={half} rise=1 td=100n
+.meas tran reference_v param='reference_top'
+
+* Time the first hold after power-up, period 0
+.meas tran p2_rise_first when v(p2)={half} rise=1 td=50n
+.meas tran strobe_rise_first when v(strobe)={half} rise=1 td=50n
+.meas tran delay_first_ns param='(strobe_rise_first - p2_rise_first)*1e9'
 
 * Time each trim code, periods 2 to 9
 .meas tran p2_rise0 when v(p2)={half} rise=1 td=250n

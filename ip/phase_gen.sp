@@ -76,32 +76,72 @@ xo2ec out2e_mid p2e_out vdd vss inv wn=7 wp=14
 
 * Mirror the bias current
 * lvt devices keep the diode at 0.92 V at the slow corner, leaving the bias
-* block's NMOS output 0.7 V. The ramps charge from the same IBIAS, through
-* the same lvt L 1 mirror, as the OTA tail, so Δt follows the hold's slewing.
+* block's NMOS output 0.7 V.
 xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, VSG 0.75 V, L 1 for matching
-xmsource1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 into the hold ramp
+xmsource1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 5 uA, shared by the reference and the hold ramp
 xmsource2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 into the decision ramp
-xmload1 detect1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA detector load
-xmload2 detect2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA detector load
+xmsource3 compare_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA comparator tail
+xmsource4 gain ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA gain stage load
+
+* Time the reference from the clock
+* The reference capacitor is cleared for one short delay after CLK rises and
+* then charged until CLK falls, so its voltage measures the clock high time.
+xrclk1 clk reference_clk_n vdd vss inv wn=0.5 wp=1
+xrclk2 reference_clk_n reference_clk vdd vss inv wn=0.5 wp=1
+xrdelay1 reference_clk reference_delay_n vdd vss inv wn=0.42 wp=0.84
+xrdelay2 reference_delay_n reference_clk_delay vdd vss inv wn=0.42 wp=0.84
+xcrdelay reference_delay_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 45 fF, clear pulse near 1 ns
+xrclear reference_clk_n reference_clk_delay reference_clear vdd vss nor2 wn=1 wp=4
+xrcharge reference_clk reference_clk_delay reference_charge_n vdd vss nand2 wn=1 wp=1
+
+* Reference capacitor, 12 units
+xmswitch_reference reference reference_charge_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclear_reference reference reference_clear vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.2 ns with 0.5 pF at the slow corner
+xcref1 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref2 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref3 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref4 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref5 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref6 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref7 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref8 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref9 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref10 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref11 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+xcref12 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
 * Ramp for the hold delay
-* The ramp charges at 10 uA from the p2 edge and resets when p2 falls. The
-* delay table gives 0.19 ns/um2 of MIM at typical.
-xmswitch1 ramp1 late2_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clears 0.3 pF from VDD in about 3 ns
-xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 7 ns at code 0
+* The ramp charges from the same source as the reference, from the p2 edge
+* until it crosses the reference, so Δt is the clock high time scaled by the
+* capacitor ratio. It resets when p2 falls.
+* The ramp switch also opens when CLK rises, ahead of the reference switch,
+* because p2 outlasts the clock edge and a ramp that has not crossed (the
+* first cycle after power-up) would otherwise share its charge with the
+* reference.
+xrampenable decided reference_clk ramp_enable vdd vss nor2 wn=0.5 wp=2
+xramp late2 ramp_enable ramp_charge_n vdd vss nand2 wn=1 wp=1
+xmswitch1 ramp1 ramp_charge_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Switch in the trim capacitors, 4 ns a step
+* Steer the source to ground between charges
+* tail1 then stays near the VSG of the switches, as it does while charging.
+* Left floating it rises to VDD and dumps its charge, mostly the channel of
+* the source, into the next capacitor.
+xidle reference_charge_n ramp_charge_n idle_n vdd vss nand2 wn=1 wp=1
+xmswitch_idle vss idle_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 7 ns at code 0
+
+* Switch in the trim capacitors, one unit a step
 * An off bit leaves its bottom plate floating, so it adds only the switch
 * junction in series with the ramp.
-xctrim0 ramp1 bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4  $ 39 fF
+xctrim0 ramp1 bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim1a ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim1b ramp1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim2a ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim2b ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim2c ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xctrim2d ramp1 bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-xmtrim0 bottom0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 2 kohm, 0.08 ns with 39 fF
+xmtrim0 bottom0 trim0_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtrim1 bottom1 trim1_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtrim2 bottom2 trim2_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -113,21 +153,23 @@ xtr1b trim1_n trim1_on vdd vss inv wn=0.5 wp=1
 xtr2a trim2 trim2_n vdd vss inv wn=0.5 wp=1
 xtr2b trim2_n trim2_on vdd vss inv wn=0.5 wp=1
 
-* Detect the hold ramp
-* An nfet against a 10 uA load trips at its VGS for 13 uA a square, near its
-* zero temperature coefficient point, so the threshold does not follow VDD.
-xmdetect1 detect1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.92 V at typical
-xdet1a detect1 detect1_n vdd vss inv wn=0.5 wp=1
-xdet1b detect1_n sense1 vdd vss inv wn=0.5 wp=1
+* Compare the ramp with the reference
+* A PMOS pair, because both inputs sit near 0.5 V. The gain stage trips near
+* 0.6 V, inside the swing of the first stage at every corner.
+xmin1 compare_a ramp1 compare_tail compare_tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin2 compare_out reference compare_tail compare_tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmirror_a compare_a compare_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmmirror_b compare_out compare_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgain gain compare_out vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet1a gain crossed_n vdd vss inv wn=0.5 wp=1
+xdet1b crossed_n sense1 vdd vss inv wn=0.5 wp=1
 xdet1c sense1 decided vdd vss inv wn=0.5 wp=1
 
 * Ramp for the decision delay
 xmswitch2 ramp2 sense1 tail2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmreset2 ramp2 sense1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcdecision ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ 9 fF, 1.5 ns
-xmdetect2 detect2 ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdet2a detect2 detect2_n vdd vss inv wn=0.5 wp=1
-xdet2b detect2_n sense2 vdd vss inv wn=0.5 wp=1
+xcdecision ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, 1.5 ns
+xdet2 ramp2 sense2 vdd vss inv wn=0.42 wp=0.84
 
 * Gate the hold, strobe and dac windows with p2
 xhold late2_n decided hold_raw vdd vss nor2 wn=0.5 wp=2
@@ -153,6 +195,7 @@ xdbb dacb_mid dacb vdd vss inv wn=4 wp=8
 
 * Estimate wire loads
 cw_ramp1 ramp1 vss 2f
+cw_reference reference vss 2f
 cw_ramp2 ramp2 vss 1f
 cw_p1 p1 vss 5f
 cw_p1b p1b vss 5f

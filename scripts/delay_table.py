@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Hold delay ramp tables"""
+"""Hold delay table"""
 
 import csv
 import os
@@ -11,16 +11,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "delay_table"
-THRESHOLD_TABLE = ROOT / "tables" / "delay_threshold.csv"
-RAMP_TABLE = ROOT / "tables" / "delay_ramp.csv"
+TABLE = ROOT / "tables" / "delay_ramp.csv"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 # Match the cell sizes in ip/phase_gen.sp
-MIRROR_W, MIRROR_L = 4.0, 1.0
-SWITCH_W = 1.0
-RESET_W = 0.5
-DETECT_W, DETECT_L = 0.5, 0.65
-LOAD_UA = 10.0
+UNIT_UM = 4.4
+REFERENCE_UNITS = 12
+CLEAR_NS = 0.55
+CLOCK_HIGH_NS = 50.0
 
 # The capacitor corner follows the process, as in the sign-off corners
 CAPACITOR = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
@@ -29,9 +27,7 @@ RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high",
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 TEMPS_C = [-40, 27, 85]
 SUPPLIES_V = [1.62, 1.8, 1.98]
-LENGTHS_UM = [0.5, 0.65, 1.0, 2.0]
-DENSITIES_UA = [2, 4, 6, 8, 10, 12, 13, 14, 16, 18, 20, 25, 30]
-SIDES_UM = [0, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14]
+SIDES_UM = [0, 3, 4, 4.4, 5, 6, 8, 10, 12, 14, 15]
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 JOBS = 2
@@ -66,143 +62,116 @@ def mos(name, drain, gate, source, body, model, width, length):
             f"pd={perimeter:.3f} ps={perimeter:.3f}")
 
 
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "sweep.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed, see {folder / 'sweep.log'}")
-    return result.stdout
+def inverter(name, a, y, wn=0.5, wp=1.0):
+    return [mos(f"{name}p", y, a, "vdd", "vdd", "pfet_01v8", wp, 0.15),
+            mos(f"{name}n", y, a, "0", "0", "nfet_01v8", wn, 0.15)]
 
 
-# Detector threshold: VGS of the detecting nfet, diode-connected, at a current per square
-def threshold_deck(process, temp):
-    lines = header("detector threshold sweep", process, 1.8, temp)
-    for index, length in enumerate(LENGTHS_UM):
-        for step, density in enumerate(DENSITIES_UA):
-            current = density * DETECT_W / length
-            node = f"g_{index}_{step}"
-            lines.append(f"i_{index}_{step} vdd {node} {current:.4g}u")
-            lines.append(mos(f"m_{index}_{step}", node, node, "0", "0", "nfet_01v8",
-                             DETECT_W, length))
-    lines += [".control", "op"]
-    lines += [f"print v(g_{index}_{step})" for index in range(len(LENGTHS_UM))
-              for step in range(len(DENSITIES_UA))]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def threshold_rows(process, temp):
-    folder = WORK / f"threshold_{process}_{temp}"
-    output = simulate(folder, threshold_deck(process, temp))
-    values = {(int(a), int(b)): float(v) for a, b, v in
-              re.findall(r"^v\(g_(\d+)_(\d+)\)\s*=\s*([-+0-9.eE]+)", output, re.M)}
-    rows = []
-    for index, length in enumerate(LENGTHS_UM):
-        for step, density in enumerate(DENSITIES_UA):
-            if (index, step) not in values:
-                sys.exit(f"threshold {length} um {density} uA missing at {process} {temp} C")
-            rows.append([process, temp, length, density, round(values[(index, step)], 4)])
-    return rows
-
-
-# Ramp delay: mirror, ramp capacitor, detector and two inverters
-def ramp_cell(index, side):
+# One cell: the shared source charges the reference over the clock high time,
+# then the ramp, and sinks to ground in between; the comparator ends the delay
+def cell(index, side):
     n = f"_{index}"
     lines = [
         f"ibias{n} bias{n} 0 10u",
-        mos(f"diode{n}", f"bias{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, MIRROR_L),
-        mos(f"source{n}", f"tail{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, MIRROR_L),
-        mos(f"load{n}", f"det{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt",
-            MIRROR_W * LOAD_UA / 10, MIRROR_L),
-        mos(f"switch{n}", f"ramp{n}", "start", f"tail{n}", "vdd", "pfet_01v8", SWITCH_W, 0.15),
-        mos(f"reset{n}", f"ramp{n}", "start", "0", "0", "nfet_01v8", RESET_W, 0.15),
-        mos(f"detect{n}", f"det{n}", f"ramp{n}", "0", "0", "nfet_01v8", DETECT_W, DETECT_L),
-        mos(f"invp{n}", f"mid{n}", f"det{n}", "vdd", "vdd", "pfet_01v8", 1.0, 0.15),
-        mos(f"invn{n}", f"mid{n}", f"det{n}", "0", "0", "nfet_01v8", 0.5, 0.15),
-        mos(f"outp{n}", f"out{n}", f"mid{n}", "vdd", "vdd", "pfet_01v8", 1.0, 0.15),
-        mos(f"outn{n}", f"out{n}", f"mid{n}", "0", "0", "nfet_01v8", 0.5, 0.15),
-        f"cout{n} out{n} 0 5f",
+        mos(f"diode{n}", f"bias{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", 4, 1),
+        mos(f"source{n}", f"tail{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", 4, 2),
+        mos(f"comparetail{n}", f"ctail{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", 4, 1),
+        mos(f"gainload{n}", f"gain{n}", f"bias{n}", "vdd", "vdd", "pfet_01v8_lvt", 4, 1),
+        mos(f"switchref{n}", f"ref{n}", "charge_n", f"tail{n}", "vdd", "pfet_01v8", 1, 0.15),
+        mos(f"clear{n}", f"ref{n}", "clear", "0", "0", "nfet_01v8", 6, 0.15),
+        mos(f"switchramp{n}", f"ramp{n}", "start_n", f"tail{n}", "vdd", "pfet_01v8", 1, 0.15),
+        mos(f"switchidle{n}", "0", "idle_n", f"tail{n}", "vdd", "pfet_01v8", 1, 0.15),
+        mos(f"reset{n}", f"ramp{n}", "start_n", "0", "0", "nfet_01v8", 0.5, 0.15),
+        mos(f"in1{n}", f"ca{n}", f"ramp{n}", f"ctail{n}", f"ctail{n}", "pfet_01v8_lvt", 2, 0.5),
+        mos(f"in2{n}", f"cout{n}", f"ref{n}", f"ctail{n}", f"ctail{n}", "pfet_01v8_lvt", 2, 0.5),
+        mos(f"mirrora{n}", f"ca{n}", f"ca{n}", "0", "0", "nfet_01v8_lvt", 2, 1),
+        mos(f"mirrorb{n}", f"cout{n}", f"ca{n}", "0", "0", "nfet_01v8_lvt", 2, 1),
+        mos(f"gain{n}", f"gain{n}", f"cout{n}", "0", "0", "nfet_01v8_lvt", 2, 0.5),
+        f"cwire{n} ramp{n} 0 2f",
+        f"cwireref{n} ref{n} 0 2f",
     ]
+    lines += inverter(f"inva{n}", f"gain{n}", f"crossed{n}")
+    lines += inverter(f"invb{n}", f"crossed{n}", f"out{n}")
+    lines += [f"xcref{n}_{unit} ref{n} 0 sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}"
+              for unit in range(REFERENCE_UNITS)]
     if side > 0:
-        lines.append(f"xcap{n} ramp{n} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
+        lines.append(f"xcramp{n} ramp{n} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
     return lines
 
 
-def ramp_deck(process, vdd, temp):
-    lines = header("hold delay ramp sweep", process, vdd, temp)
-    lines.append(f"vstart start 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 95n 0 95.1n {vdd})")
+def deck(process, vdd, temp):
+    lines = header("hold delay sweep", process, vdd, temp)
+
+    # Clear from 5 ns, charge the reference until the clock falls, start the ramp 2 ns later
+    clear_end = 5 + CLEAR_NS
+    clock_fall = 5 + CLOCK_HIGH_NS
+    start = clock_fall + 2
+    lines += [
+        f"vclear clear 0 pwl(0 0 5n 0 5.05n {vdd} {clear_end}n {vdd} {clear_end + 0.05}n 0)",
+        f"vcharge charge_n 0 pwl(0 {vdd} {clear_end}n {vdd} {clear_end + 0.05}n 0 "
+        f"{clock_fall}n 0 {clock_fall + 0.05}n {vdd})",
+        f"vstart start_n 0 pwl(0 {vdd} {start}n {vdd} {start + 0.05}n 0)",
+        f"vidle idle_n 0 pwl(0 0 {clear_end}n 0 {clear_end + 0.05}n {vdd} {clock_fall}n {vdd} "
+        f"{clock_fall + 0.05}n 0 {start}n 0 {start + 0.05}n {vdd})",
+    ]
     for index, side in enumerate(SIDES_UM):
-        lines += ramp_cell(index, side)
-    lines.append(".tran 10p 100n")
+        lines += cell(index, side)
+    lines.append(f".tran 10p {start + 60}n")
     for index, _ in enumerate(SIDES_UM):
-        lines.append(f".meas tran delay_{index} trig v(start) val={vdd / 2} fall=1 "
+        lines.append(f".meas tran delay_{index} trig v(start_n) val={vdd / 2} fall=1 "
                      f"targ v(out_{index}) val={vdd / 2} fall=1")
+        lines.append(f".meas tran reference_{index} find v(ref_{index}) at={start}n")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def ramp_rows(process, vdd, temp):
-    folder = WORK / f"ramp_{process}_{vdd}_{temp}"
-    output = simulate(folder, ramp_deck(process, vdd, temp))
-    values = {int(index): float(value) for index, value in
-              re.findall(r"^delay_(\d+)\s*=\s*([-+0-9.eE]+)", output, re.M)}
+def rows_at(process, vdd, temp):
+    folder = WORK / f"{process}_{vdd}_{temp}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "sweep.sp").write_text(deck(process, vdd, temp))
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed at {process} {vdd} V {temp} C, see {folder / 'sweep.log'}")
+
+    values = {}
+    for name, index, value in re.findall(r"^(delay|reference)_(\d+)\s*=\s*([-+0-9.eE]+)",
+                                         result.stdout, re.M):
+        values[(name, int(index))] = float(value)
     rows = []
     for index, side in enumerate(SIDES_UM):
-        if index not in values:
-            sys.exit(f"delay measure {index} failed at {process} {vdd} V {temp} C")
-        rows.append([process, vdd, temp, side, round(values[index] * 1e9, 4)])
+        if ("delay", index) not in values or ("reference", index) not in values:
+            sys.exit(f"measure {index} failed at {process} {vdd} V {temp} C")
+        rows.append([process, vdd, temp, side, round(values[("delay", index)] * 1e9, 4),
+                     round(values[("reference", index)], 4)])
+    print(f"{process} {vdd} V {temp:>3} C: reference {rows[0][5]:.3f} V, "
+          f"{rows[0][4]:.2f} ns with no capacitor, {rows[-1][4]:.2f} ns at {rows[-1][3]} um",
+          flush=True)
     return rows
 
 
-def write(path, columns, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write("# generated by scripts/delay_table.py\n")
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        writer.writerows(rows)
-    print(f"wrote {path.relative_to(ROOT)}, {len(rows)} rows", flush=True)
-
-
 def main():
-    # Sweep the detector threshold
-    jobs = [(process, temp) for process in PROCESSES for temp in TEMPS_C]
-    print(f"threshold: {len(jobs)} process and temperature points", flush=True)
-    with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda job: threshold_rows(*job), jobs))
-    threshold = [row for part in parts for row in part]
-    write(THRESHOLD_TABLE, ["process", "temp_c", "l_um", "id_per_square_ua", "vgs_v"], threshold)
-
-    # Sweep the ramp at the supply and temperature ends
     jobs = [(process, vdd, temp) for process in PROCESSES for vdd in SUPPLIES_V
             for temp in TEMPS_C]
-    print(f"ramp: {len(jobs)} corners of {len(SIDES_UM)} capacitors", flush=True)
+    print(f"sweeping {len(jobs)} corners of {len(SIDES_UM)} ramp capacitors", flush=True)
     with ThreadPoolExecutor(JOBS) as pool:
-        parts = list(pool.map(lambda job: ramp_rows(*job), jobs))
-    ramp = [row for part in parts for row in part]
-    write(RAMP_TABLE, ["process", "vdd_v", "temp_c", "mim_side_um", "delay_ns"], ramp)
+        parts = list(pool.map(lambda job: rows_at(*job), jobs))
+    rows = [row for part in parts for row in part]
 
-    # Report the threshold spread at the chosen detector
-    chosen = [row for row in threshold
-              if row[2] == DETECT_L and row[3] == round(LOAD_UA * DETECT_L / DETECT_W)]
-    if chosen:
-        values = [row[4] for row in chosen]
-        print(f"detector {DETECT_W}/{DETECT_L} at {LOAD_UA} uA: VGS {min(values):.3f} "
-              f"to {max(values):.3f} V over process and temperature")
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    with TABLE.open("w", newline="") as handle:
+        handle.write("# generated by scripts/delay_table.py\n")
+        writer = csv.writer(handle)
+        writer.writerow(["process", "vdd_v", "temp_c", "mim_side_um", "delay_ns", "reference_v"])
+        writer.writerows(rows)
+    print(f"wrote {TABLE.relative_to(ROOT)}, {len(rows)} rows")
 
-    # Report the slope and spread of the ramp delay
-    for process in PROCESSES:
-        for vdd in SUPPLIES_V:
-            for temp in TEMPS_C:
-                rows = [row for row in ramp if row[:3] == [process, vdd, temp]]
-                small, large = rows[1], rows[-1]
-                slope = (large[4] - small[4]) / (large[3] ** 2 - small[3] ** 2)
-                print(f"{process} {vdd} V {temp:>3} C: {rows[0][4]:.2f} ns unloaded, "
-                      f"{slope:.3f} ns/um2, {large[4]:.2f} ns at {large[3]} um")
+    # Report the spread of each capacitor over the corners
+    for index, side in enumerate(SIDES_UM):
+        delays = [row[4] for row in rows if row[3] == side]
+        print(f"{side} um: {min(delays):.2f} to {max(delays):.2f} ns")
 
 
 if __name__ == "__main__":

@@ -81,8 +81,7 @@ cp2e_out p2e_out 0 0.2p
 .meas tran clear_ns param='(clear_fall - clear_rise)*1e9'
 .meas tran reference_left find v(xdut.reference) when v(xdut.reference_charge_n)={half} fall=1 td=100n
 .meas tran reference_left_mv param='reference_left*1e3'
-.meas tran reference_top find v(xdut.reference) when v(xdut.reference_charge_n)={half} rise=1 td=100n
-.meas tran reference_v param='reference_top'
+.meas tran reference_v find v(xdut.reference) when v(xdut.reference_charge_n)={half} rise=1 td=100n
 
 * Time the first hold after power-up, period 0
 .meas tran p2_rise_first when v(p2)={half} rise=1 td=50n

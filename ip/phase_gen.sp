@@ -78,7 +78,7 @@ xo2ec out2e_mid p2e_out vdd vss inv wn=7 wp=14
 * lvt devices keep the diode at 0.92 V at the slow corner, leaving the bias
 * block's NMOS output 0.7 V.
 xmdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, VSG 0.75 V, L 1 for matching
-xmsource1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 5 uA, shared by the reference and the hold ramp
+xmsource1 tail1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about half the diode current, shared by the reference and the hold ramp
 xmsource2 tail2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 into the decision ramp
 xmsource3 compare_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA comparator tail
 xmsource4 gain ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA gain stage load
@@ -90,13 +90,13 @@ xrclk1 clk reference_clk_n vdd vss inv wn=0.5 wp=1
 xrclk2 reference_clk_n reference_clk vdd vss inv wn=0.5 wp=1
 xrdelay1 reference_clk reference_delay_n vdd vss inv wn=0.42 wp=0.84
 xrdelay2 reference_delay_n reference_clk_delay vdd vss inv wn=0.42 wp=0.84
-xcrdelay reference_delay_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 45 fF, clear pulse near 1 ns
+xcrdelay reference_delay_n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 45 fF, clear pulse 0.4 to 0.9 ns
 xrclear reference_clk_n reference_clk_delay reference_clear vdd vss nor2 wn=1 wp=4
 xrcharge reference_clk reference_clk_delay reference_charge_n vdd vss nand2 wn=1 wp=1
 
 * Reference capacitor, 12 units
 xmswitch_reference reference reference_charge_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmclear_reference reference reference_clear vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.2 ns with 0.5 pF at the slow corner
+xmclear_reference reference reference_clear vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ leaves under 4 mV
 xcref1 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xcref2 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xcref3 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
@@ -121,6 +121,8 @@ xcref12 reference vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 xrampenable decided reference_clk ramp_enable vdd vss nor2 wn=0.5 wp=2
 xramp late2 ramp_enable ramp_charge_n vdd vss nand2 wn=1 wp=1
 xmswitch1 ramp1 ramp_charge_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 7 ns at code 0
 
 * Steer the source to ground between charges
 * tail1 then stays near the VSG of the switches, as it does while charging.
@@ -128,8 +130,6 @@ xmswitch1 ramp1 ramp_charge_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 * the source, into the next capacitor.
 xidle reference_charge_n ramp_charge_n idle_n vdd vss nand2 wn=1 wp=1
 xmswitch_idle vss idle_n tail1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmreset1 ramp1 late2_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcbase ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 7 ns at code 0
 
 * Switch in the trim capacitors, one unit a step
 * An off bit leaves its bottom plate floating, so it adds only the switch
@@ -154,8 +154,9 @@ xtr2a trim2 trim2_n vdd vss inv wn=0.5 wp=1
 xtr2b trim2_n trim2_on vdd vss inv wn=0.5 wp=1
 
 * Compare the ramp with the reference
-* A PMOS pair, because both inputs sit near 0.5 V. The gain stage trips near
-* 0.6 V, inside the swing of the first stage at every corner.
+* A PMOS pair, because the reference sits at 0.36 to 0.47 V. The gain stage
+* trips at 0.64 V (0.70 V at ss, -40 C), below the first stage's high level of
+* the reference plus the pair's VSG.
 xmin1 compare_a ramp1 compare_tail compare_tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmin2 compare_out reference compare_tail compare_tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmmirror_a compare_a compare_a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,4 +7,6 @@ Cause: Δt followed the MIM corner (about 11 % either way) and the detector thre
 
 Fix: the ramp is compared with a reference capacitor that the same current source charges over the clock high time, so Δt is the clock high time scaled by a ratio of MIM capacitors. To first order Δt then depends on none of the MIM corner, the bias current, a threshold voltage or VDD.
 
-Runs: ``signoff sim signoff/benhold.toml trim --corner typical``, ``--corner slow --at temp=27 --at vdd=1.8`` and ``--corner fast --at temp=27 --at vdd=1.8``, and the ``phase_gen`` bench at the same three settings, on the first redesign.
+With this fix (and the two that follow it in Hold delay in the first cycle and Hold delay charge dump) code 0 gives 7.0 ns and code 7 gives 35.3 to 35.6 ns at tt, ss and ff at 27 C and 1.8 V, and the trim windows are codes 2 to 6 at all three, each with code 1 failing on hold error and code 7 on residue error.
+
+Runs: ``signoff sim signoff/benhold.toml trim --corner typical``, ``--corner slow --at temp=27 --at vdd=1.8`` and ``--corner fast --at temp=27 --at vdd=1.8``, and the ``phase_gen`` bench at the same three settings, on the first redesign and again on the final one.

@@ -49,6 +49,7 @@ cp2_out p2_out 0 0.2p
 cp2e_out p2e_out 0 0.2p
 
 .save v(p1) v(p1e) v(p2) v(p2e) v(hold) v(strobe) v(dac) i(vsupply)
++ v(xdut.reference) v(xdut.reference_clear) v(xdut.reference_charge_n)
 .tran 50p 1010n
 
 * Time the edges of period 1
@@ -74,6 +75,19 @@ cp2e_out p2e_out 0 0.2p
 .meas tran p1_edge_ps param='p1_edge*1e12'
 .meas tran hold_edge_ps param='hold_edge*1e12'
 
+* Check the reference clear in period 1
+.meas tran clear_rise when v(xdut.reference_clear)={half} rise=1 td=100n
+.meas tran clear_fall when v(xdut.reference_clear)={half} fall=1 td=100n
+.meas tran clear_ns param='(clear_fall - clear_rise)*1e9'
+.meas tran reference_left find v(xdut.reference) when v(xdut.reference_charge_n)={half} fall=1 td=100n
+.meas tran reference_left_mv param='reference_left*1e3'
+.meas tran reference_v find v(xdut.reference) when v(xdut.reference_charge_n)={half} rise=1 td=100n
+
+* Time the first hold after power-up, period 0
+.meas tran p2_rise_first when v(p2)={half} rise=1 td=50n
+.meas tran strobe_rise_first when v(strobe)={half} rise=1 td=50n
+.meas tran delay_first_ns param='(strobe_rise_first - p2_rise_first)*1e9'
+
 * Time each trim code, periods 2 to 9
 .meas tran p2_rise0 when v(p2)={half} rise=1 td=250n
 .meas tran p2_rise1 when v(p2)={half} rise=1 td=350n
@@ -91,14 +105,17 @@ cp2e_out p2e_out 0 0.2p
 .meas tran strobe_rise5 when v(strobe)={half} rise=1 td=750n
 .meas tran strobe_rise6 when v(strobe)={half} rise=1 td=850n
 .meas tran strobe_rise7 when v(strobe)={half} rise=1 td=950n
-.meas tran dt_code0_ns param='(strobe_rise0 - p2_rise0)*1e9'
-.meas tran dt_code1_ns param='(strobe_rise1 - p2_rise1)*1e9'
-.meas tran dt_code2_ns param='(strobe_rise2 - p2_rise2)*1e9'
-.meas tran dt_code3_ns param='(strobe_rise3 - p2_rise3)*1e9'
-.meas tran dt_code4_ns param='(strobe_rise4 - p2_rise4)*1e9'
-.meas tran dt_code5_ns param='(strobe_rise5 - p2_rise5)*1e9'
-.meas tran dt_code6_ns param='(strobe_rise6 - p2_rise6)*1e9'
-.meas tran dt_code7_ns param='(strobe_rise7 - p2_rise7)*1e9'
+.meas tran delay_code0_ns param='(strobe_rise0 - p2_rise0)*1e9'
+.meas tran delay_code1_ns param='(strobe_rise1 - p2_rise1)*1e9'
+.meas tran delay_code2_ns param='(strobe_rise2 - p2_rise2)*1e9'
+.meas tran delay_code3_ns param='(strobe_rise3 - p2_rise3)*1e9'
+.meas tran delay_code4_ns param='(strobe_rise4 - p2_rise4)*1e9'
+.meas tran delay_code5_ns param='(strobe_rise5 - p2_rise5)*1e9'
+.meas tran delay_code6_ns param='(strobe_rise6 - p2_rise6)*1e9'
+.meas tran delay_code7_ns param='(strobe_rise7 - p2_rise7)*1e9'
+.meas tran delay_step_min_ns param='min(min(min(delay_code1_ns - delay_code0_ns, delay_code2_ns - delay_code1_ns),
++ min(delay_code3_ns - delay_code2_ns, delay_code4_ns - delay_code3_ns)), min(min(delay_code5_ns - delay_code4_ns,
++ delay_code6_ns - delay_code5_ns), delay_code7_ns - delay_code6_ns))'
 
 * Average the supply power over period 1, bias current included
 .meas tran supply_current avg i(vsupply) from=100n to=200n

@@ -138,17 +138,4 @@ xpbcn cbnt p2b vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xnbrp cbpb p2 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnbrn cbnb p2 vcmref vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Wire loads
-cwoutp outp vss 10f
-cwoutn outn vss 10f
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwtail tail vss 5f
-cwfold1 fold1 vss 5f
-cwfold2 fold2 vss 5f
-cwup1 up1 vss 5f
-cwup2 up2 vss 5f
-cwcmfb vcmfb vss 3f
-cwcmgate cmgate vss 3f
-
 .ends ota

@@ -10,7 +10,7 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables ramp sine bench trim trim-processes trim-seeds windows ends crossed test check clean
+.PHONY: all stimuli tables layout ramp sine bench trim trim-processes trim-seeds windows ends crossed test check clean
 
 all: stimuli
 
@@ -22,30 +22,34 @@ tables:
 	$(PYTHON) scripts/gmid.py
 	$(PYTHON) scripts/delay_table.py
 
+# OTA layout in build/gds/ota.gds, its devices drawn by Magic in build/ota_devices
+layout:
+	$(PYTHON) scripts/ota_layout.py
+
 trim/codes.spice: trim/codes.csv scripts/trim_codes.py
 	$(PYTHON) scripts/trim_codes.py spice
 
 # Main job: the whole stage converting the ramp
-ramp: stimuli trim/codes.spice
+ramp: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(CORNER)
 
-sine: stimuli trim/codes.spice
+sine: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
 
 # One bench at one corner: make bench BENCH=ota_loop CORNER=slow
-bench: stimuli trim/codes.spice
+bench: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Trim search at the five processes (27 C, 1.8 V) and at the 40 mismatch seeds of ss,
 # recorded in trim/codes.csv and trim/codes.spice
 trim: trim-processes trim-seeds windows
 
-trim-processes: stimuli
+trim-processes: stimuli layout
 	$(SIGNOFF) sim $(CORNERS) trim --corner $(PROCESSES) --out build/trim/processes
 	$(PYTHON) scripts/trim_codes.py record build/trim/processes/spec/trim/*/
 	$(PYTHON) scripts/trim_codes.py spice
 
-trim-seeds: stimuli
+trim-seeds: stimuli layout
 	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 --out build/trim/seeds
 	$(PYTHON) scripts/trim_codes.py record build/trim/seeds/spec/trim/*/
 
@@ -54,14 +58,14 @@ windows:
 
 # Each process at its recorded code at the supply and temperature ends, and the OTA crossover
 # there and at 27 C
-ends: stimuli trim/codes.spice
+ends: stimuli layout trim/codes.spice
 	mkdir -p build
 	$(SIGNOFF) sim $(CORNERS) mismatch ota_loop --corner $(PROCESSES) --at vdd=1.62,1.98 --at temp=-40,85 \
 	    --out build/ends/extremes | tee build/ends.log
 	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --out build/ends/nominal | tee -a build/ends.log
 
 # Each block's shortest bench once at the crossed corners
-crossed: stimuli trim/codes.spice
+crossed: stimuli layout trim/codes.spice
 	mkdir -p build
 	$(SIGNOFF) sim $(CORNERS) switches phase_gen comparator flash ota_loop caps mismatch --corner $(CROSSED) \
 	    --samples 0 --out build/crossed | tee build/crossed.log
@@ -72,6 +76,7 @@ test:
 # Everything that continuous integration runs after its installs
 check:
 	$(PYTHON) scripts/stimuli.py
+	$(PYTHON) scripts/ota_layout.py
 	$(PYTHON) scripts/trim_codes.py spice
 	git diff --exit-code -- benches/stimuli trim/codes.spice
 	$(PYTHON) -m pytest -q tests

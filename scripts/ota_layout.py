@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of the folded-cascode OTA with its CMFB."""
 
+import argparse
 import math
 import os
 import subprocess
@@ -49,6 +50,17 @@ ISOLATION_HALO = 2.8
 
 # Fingers drawn where the schematic gives none, at most 10 um each
 FINGER_LIMIT = 10.0
+
+# Picture of the layout, drawn by KLayout's Python module, which the kit's Python may lack
+PICTURE = """
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], 560, 800)
+"""
 
 # Nets that keep their names in the extracted netlist
 LABELS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "p1", "p1b", "p2", "p2b", "vdd", "vss",
@@ -626,6 +638,9 @@ def label_nets(channels, cell):
 # The OTA
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--picture", help="also write a PNG of the layout here (doc/ota_layout.png)")
+    options = parser.parse_args()
     devices = read_schematic(SCHEMATIC)
     requests = {}
     log(f"read {len(devices)} devices from {os.path.relpath(SCHEMATIC, ROOT)}")
@@ -753,6 +768,12 @@ def main():
     library.write_gds(OUTPUT)
     width = max(row["width"] for row in rows)
     log(f"wrote {os.path.relpath(OUTPUT, ROOT)}, {width:.1f} x {height:.1f} um")
+
+    # Picture
+    if options.picture:
+        python = os.environ.get("PYTHON_EXE", "python3")
+        subprocess.run([python, "-c", PICTURE, OUTPUT, options.picture], check=True)
+        log(f"wrote {options.picture}")
 
 
 if __name__ == "__main__":

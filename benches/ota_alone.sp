@@ -60,7 +60,7 @@ icmv xota.vcmfb xota.cmgate dc 0 ac 0
 icmi 0 xota.vcmfb dc 0 ac 0
 
 * Replica of the CMFB control resistor, for its conductance
-xrreplica rreplica 0 0 sky130_fd_pr__res_high_po_0p35 l=0.5
+xrreplica rreplica 0 0 sky130_fd_pr__res_high_po_0p35 l=0.52
 vrreplica rreplica 0 0.1
 
 * Operating point of the floating nodes

@@ -99,7 +99,8 @@ xcbn cbnt cbnb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ small, because the outputs a
 
 * CMFB control resistor
 * Keeps the sense node and the gates two nets, so that the loop-gain bench can break the common-mode loop here.
-xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.5
+* l 0.52, because the kit's resistor cell drawn under about 0.505 um fails Magic's P+ poly rule.
+xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.52
 
 * Pair a to the outputs and the sense node, on in p2
 * The output and VCM switches see 0.55 to 1.05 V, so each is an lvt transmission gate with its

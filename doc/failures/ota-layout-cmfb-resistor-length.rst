@@ -11,8 +11,9 @@ passes at 0.505, 0.51, 0.52, 0.6 and 1 um.
 Drawn at l = 0.505 um, DRC passes but LVS fails, because the extracted length reads 0.51 um against
 the schematic's 0.5 um.
 
-Fix, not applied: xrcm at l = 0.51 um or more in the OTA schematic, and the same length for the
-resistor replica that the loop testbenches use for the conductance of the common-mode loop break.
+Fix: xrcm at l = 0.52 um in the OTA schematic, and the same length for the resistor replica that
+the loop testbenches use for the conductance of the common-mode loop break. With it the drawn OTA
+passes DRC in KLayout and Magic and LVS matches (``signoff run signoff/ota.toml --only drc,lvs``).
 
 Runs: ``signoff run signoff/ota.toml --only drc,lvs`` with xrcm drawn at 0.5 um (one P+ poly.1a in
 Magic, LVS match) and at 0.505 um (DRC clean, LVS mismatch on xrcm), and Magic's DRC on each

@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every figure on this page is from the schematic, with junction areas and estimated wire loads, at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise. Each table names the run that made it. Runs at the slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners were made while the blocks were designed, with the same benches.
+Every figure on this page is from the schematic, with junction areas and estimated wire loads, made while the blocks were designed, at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise. Each table names the run that made it. Runs at the slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners were made while the blocks were designed, with the same benches.
 
 Switches
 --------
@@ -52,84 +52,64 @@ Every switch meets its budget at the three corners (100 ohm and 10 % for the inp
 Phase generator
 ---------------
 
-Run: ``signoff sim signoff/benhold.toml phase_gen --corner typical``, and the same bench at slow and fast.
+Run: ``signoff sim signoff/benhold.toml phase_gen --corner typical``, and the same bench at slow and fast. The rows ss and ff at 27 C add ``--at temp=27 --at vdd=1.8``.
+
+The hold delay Δt is the time a ramp takes to reach a reference. One current source from the IBIAS mirror charges a 12-unit MIM reference over the CLK high time (cleared just after CLK rises) and, from the p2 edge, a ramp of a base capacitor and the binary-weighted trim units (the same MIM unit). A PMOS-pair comparator with a gain stage ends the delay when the ramp crosses the reference, so Δt is the CLK high time scaled by a capacitor ratio and hardly moves with process, supply or temperature. Note that CLK must keep its 50 % duty cycle, because Δt scales with its high time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - non-overlap of p1 and p2
-     - 1.33 ns
-     - 2.32 ns
-     - 0.91 ns
-   * - p1e lead over p1
-     - 0.67 ns
-     - 1.21 ns
-     - 0.44 ns
-   * - p2e lead over p2
-     - 0.64 ns
-     - 1.17 ns
-     - 0.42 ns
-   * - t_dec, strobe to dac
-     - 1.50 ns
-     - 2.03 ns
-     - 1.52 ns
-   * - power
-     - 0.142 mW
-     - 0.116 mW
-     - 0.189 mW
-
-The hold delay Δt for each trim code, in ns:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
+   * - Run
+     - Δt, codes 0 to 7 (ns)
+     - least step
+     - non-overlap
+     - p2e lead
+     - t_dec
+     - power
    * - typical
-     - 3.38
-     - 5.75
-     - 8.15
-     - 10.48
-     - 12.84
-     - 15.15
-     - 17.52
-     - 19.82
+     - 6.99 11.15 15.33 19.38 23.44 27.44 31.48 35.44
+     - 3.96 ns
+     - 1.35 ns
+     - 0.65 ns
+     - 1.50 ns
+     - 0.175 mW
    * - slow
-     - 4.61
-     - 7.69
-     - 10.75
-     - 13.69
-     - 16.64
-     - 19.50
-     - 22.41
-     - 25.23
+     - 6.84 11.02 15.19 19.26 23.33 27.32 31.37 35.34
+     - 3.97 ns
+     - 2.35 ns
+     - 1.19 ns
+     - 2.14 ns
+     - 0.145 mW
    * - fast
-     - 2.81
-     - 4.83
-     - 6.90
-     - 8.91
-     - 10.97
-     - 12.99
-     - 15.06
-     - 17.07
+     - 7.15 11.28 15.43 19.46 23.52 27.49 31.52 35.46
+     - 3.94 ns
+     - 0.92 ns
+     - 0.43 ns
+     - 1.21 ns
+     - 0.225 mW
+   * - ss, 27 C, 1.8 V
+     - 7.00 11.20 15.39 19.46 23.53 27.54 31.59 35.56
+     - 3.97 ns
+     - 1.82 ns
+     - 0.92 ns
+     - 1.92 ns
+     - 0.176 mW
+   * - ff, 27 C, 1.8 V
+     - 7.00 11.13 15.29 19.32 23.38 27.35 31.39 35.33
+     - 3.94 ns
+     - 1.04 ns
+     - 0.48 ns
+     - 1.18 ns
+     - 0.175 mW
 
-The steps are monotonic at the three corners. Δt grows with the supply, because the detector that ends the delay switches near VDD/2.
+At typical, 1.62 and 1.98 V and -40 and 85 C move Δt by less than 0.5 ns. t_dec comes from the unchanged inverter-detected ramp and varies from 1.21 to 2.14 ns. The first hold after power-up equals the later ones (``delay_first_ns``).
 
 OTA
 ---
 
-Run: ``signoff sim signoff/benhold.toml ota_loop --corner typical``, and the same bench at slow and fast. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point.
+Runs: ``signoff sim signoff/benhold.toml ota_loop --corner typical``, and the same bench at slow and fast, on the schematic with estimated wire loads, before the OTA was drawn. The figures of the drawn and extracted OTA are in the README's results table. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
+
+The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode.
 
 .. list-table::
    :header-rows: 1
@@ -138,47 +118,51 @@ Run: ``signoff sim signoff/benhold.toml ota_loop --corner typical``, and the sam
      - typical
      - slow
      - fast
-   * - DC gain, lower of mid-swing and the swing edge
-     - 81.7 dB
-     - 79.4 dB
-     - 80.2 dB
+   * - DC gain
+     - 81.3 dB
+     - 78.3 dB
+     - 79.3 dB
    * - phase margin at beta 1/2, amplify load
-     - 76.3 deg
-     - 80.1 deg
-     - 71.5 deg
+     - 86.1 deg
+     - 85.8 deg
+     - 81.9 deg
    * - phase margin at beta 1, hold load
-     - 64.6 deg
-     - 69.0 deg
-     - 59.3 deg
-   * - CMFB phase margin
-     - 74.1 deg
-     - 73.7 deg
-     - 74.5 deg
+     - 69.9 deg
+     - 70.1 deg
+     - 65.6 deg
+   * - common-mode loop phase margin, lowest of three states
+     - 64.3 deg
+     - 59.7 deg
+     - 66.9 deg
    * - crossover at beta 1/2
-     - 105 MHz
-     - 112 MHz
-     - 100 MHz
+     - 103.7 MHz
+     - 121.7 MHz
+     - 96.0 MHz
    * - crossover at beta 1
-     - 177 MHz
-     - 204 MHz
-     - 157 MHz
-   * - smallest tail or cascode VDS margin
+     - 208.8 MHz
+     - 249.2 MHz
+     - 178.7 MHz
+   * - least tail, sink or cascode VDS margin
      - 137 mV
      - 163 mV
-     - 104 mV
+     - 105 mV
+   * - output common-mode offset
+     - -0.06 mV
+     - -0.12 mV
+     - 0.15 mV
    * - power, OTA and CMFB
-     - 1.02 mW
-     - 0.85 mW
-     - 1.18 mW
+     - 1.07 mW
+     - 0.89 mW
+     - 1.24 mW
 
-The crossover at 27 C for the ss, ff, sf and fs processes was not run yet.
+Under mismatch (``--corner slow --samples 20``) the output common-mode offset has a sigma of 2.79 mV (-6.2 to +3.7 mV), the least gain is 72.7 dB and the least common-mode phase margin 49.7 deg. The phase margins at beta 1 in the first build's tables were measured with the Cs halves floating, because ngspice rejected the bench's ``alter`` of the hold gate source. The bench now sets it right.
 
 Comparator and flash
 --------------------
 
-In the stage the thresholds are set by the ramp: its decision error is 5 mV at typical, 20 mV at slow and 10 mV at fast (sign-off run of 2026-12-20, ``ramp``), and threshold runs of 5 mV steps put the upper threshold between 125 and 130 mV at typical, 140 and 145 mV at slow and 115 and 120 mV at fast. The block benches drive the comparators from a resistor and a 1.2 pF load in place of the held output, which reacts differently to the kick, so their thresholds differ from the stage's.
+Runs: ``signoff sim signoff/benhold.toml flash --corner typical``, and the same at slow and fast, and ``comparator`` with 30 samples at typical and slow.
 
-Runs: ``comparator`` (30 samples at each corner) and ``flash`` in the sign-off run of ``.ci/run`` in a clean clone, 2026-12-20.
+Each comparator input has a 250 fF MIM threshold capacitor. In p1 the plates sit on the ladder taps (taphi and taplo for the upper comparator, swapped for the lower one) while the gates are reset to VREFP, which gives the lvt input pair enough overdrive at ss, -40 C. At the start of the hold bootstrapped switches connect the plates to OUTP and OUTN, so the comparator sees Vout - Vth at its own common mode. The comparators are clocked only once the hold has ended, so the plates float and neither comparator kicks the held output. The flash bench drives the held output through 25 ohm and 1.2 pF with the common mode at VCM and at VCM +- 30 mV.
 
 .. list-table::
    :header-rows: 1
@@ -187,32 +171,32 @@ Runs: ``comparator`` (30 samples at each corner) and ``flash`` in the sign-off r
      - typical
      - slow
      - fast
-   * - offset sigma, 30 fixed-seed samples
-     - 3.43 mV
-     - 3.54 mV
-     - 3.41 mV
+   * - largest threshold error, both comparators, three common modes
+     - 0.28 mV
+     - 0.44 mV
+     - 0.38 mV
+   * - wrong decisions
+     - 0
+     - 0
+     - 0
+   * - late decision, DHI and selects agreeing
+     - yes
+     - yes
+     - yes
+   * - power of the flash
+     - 41.6 uW
+     - 32.7 uW
+     - 55.4 uW
+   * - comparator offset sigma referred to the held output, 30 samples
+     - 3.33 mV
+     - 3.25 mV
+     -
    * - decision time at 1 mV
-     - 0.53 ns
+     - 0.57 to 0.59 ns
+     - 0.83 to 0.89 ns
      -
-     -
-   * - power of one comparator at 10 MHz
-     - 11.8 uW
-     -
-     -
-   * - flash threshold behind 300 ohm and 1.2 pF
-     - 132 mV
-     - 135 mV
-     - 133 mV
-   * - flash threshold behind 25 ohm and 1.2 pF
-     - 156 mV
-     - 157 mV
-     - 157 mV
-   * - late decision after the strobe, DHI and selects agreeing
-     - 0.89 ns, yes
-     - 1.76 ns, yes
-     - 0.68 ns, yes
 
-The flash bench decides wrongly at two of its test levels (+-0.13 V) at every corner, because its thresholds behind 25 ohm sit near 156 mV. The late-decision case bisects the input to within 30 nV of the threshold and moves the dac edge to 0.3 ns after the strobe, so that the decision comes after it. The dummy devices that cancel the kick in the stage are described in the design failure note on comparator kickback in the stage.
+With 6 mismatch samples of the flash bench at typical the thresholds moved by at most 0.14 mV between the three common modes.
 
 Capacitor array
 ---------------
@@ -222,55 +206,4 @@ Run: ``signoff sim signoff/benhold.toml caps --corner typical --samples 10``. Cs
 Trim
 ----
 
-Run: ``make trim`` (``signoff sim signoff/benhold.toml trim --corner typical``). Each code converts the trim record at +-0.49, +-0.185, +-0.13, +-0.12 and +-0.065 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Hold error
-     - Residue error
-     - Decisions
-     - Result
-   * - 0
-     - 136.1 mV
-     - 0.301 mV
-     - right
-     - fail
-   * - 1
-     - 37.8 mV
-     - 0.302 mV
-     - right
-     - fail
-   * - 2
-     - 57.3 mV
-     - 0.302 mV
-     - right
-     - fail
-   * - 3
-     - 23.1 mV
-     - 0.309 mV
-     - right
-     - fail
-   * - 4
-     - 4.7 mV
-     - 0.320 mV
-     - right
-     - pass
-   * - 5
-     - 2.5 mV
-     - 0.320 mV
-     - right
-     - pass
-   * - 6
-     - 0.15 mV
-     - 0.319 mV
-     - right
-     - pass
-   * - 7
-     - 0.20 mV
-     - 0.321 mV
-     - right
-     - pass
-
-The passing window is codes 4 to 7, so code 5 is recorded for tt. The long end of the window is not reached at typical, because even code 7 leaves the residue about 27 ns to settle. The hold error at the short codes comes from the conversion whose input reverses sign from the one before, and it rings rather than decaying evenly, so code 1 reads less than code 2 (see the design failure note on the hold after a sign reversal).
+The trim windows, codes and the search's run are in the trim page.

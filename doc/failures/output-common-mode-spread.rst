@@ -5,6 +5,6 @@ In the mismatch samples at ss, 0 C the output common mode before the strobe rang
 
 Cause: the switched-capacitor CMFB settles the output common mode to VCM plus the difference between the control voltage that the output currents need and the replica reference vcmref. That difference is not divided by any loop gain. The folding sinks (420 uA) and the tail (280 uA) are mirrored up from small reference diodes, so a 1.6 % error in either moves the current that the CMFB share must absorb by about 7 uA, about 17 mV at its gate.
 
-This is not fixed yet. Possible fixes are larger reference devices for the sink and tail mirrors, or an error amplifier in the CMFB so that the loop gain divides the error, followed by a check of the flash thresholds over the mismatch samples.
+Fix: the refresh reference of the CMFB now follows the loop's own control voltage through a unity-gain buffer, so the loop gain divides the mirror and replica errors and only the buffer offset remains. The OTA's output common-mode offset then has a sigma of 2.79 mV over 20 samples at the slow corner (``signoff sim signoff/benhold.toml ota_loop --corner slow --samples 20``, schematic). The flash no longer follows the common mode either, because its threshold is stored on capacitors.
 
 Runs: ``mismatch`` in the sign-off run of 2026-12-20 and ``signoff sim signoff/benhold.toml ota_loop --corner slow --samples 10``.

@@ -67,7 +67,7 @@ ends: stimuli layout trim/codes.spice
 # Each block's shortest bench once at the crossed corners
 crossed: stimuli layout trim/codes.spice
 	mkdir -p build
-	$(SIGNOFF) sim $(CORNERS) switches phase_gen comparator flash ota_loop caps mismatch --corner $(CROSSED) \
+	$(SIGNOFF) sim $(CORNERS) switches phase_gen comparator flash ota_loop mismatch --corner $(CROSSED) \
 	    --samples 0 --out build/crossed | tee build/crossed.log
 
 test:

@@ -18,28 +18,7 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below is from the schematic on transistors (junction areas and estimated wire loads, no layout yet), made by `signoff run signoff/benhold.toml` within `.ci/run` in a clean clone on 2026-12-20. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C). The slow and fast corners run at the tt trim code (5) until their own codes are recorded.
-
-| Figure | Limit | typical | slow | fast | Source |
-|---|---|---|---|---|---|
-| Residue error, ramp | ≤ 1.0 mV | 0.32 mV | 0.31 mV | 0.39 mV | schematic |
-| Decision error, ramp | ≤ 60 mV | 5 mV | 20 mV | 10 mV | schematic |
-| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.32 mV | 0.31 mV | 0.39 mV | schematic |
-| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 76.5 dB | 89.3 dB | **54.9 dB, not met** | schematic |
-| Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C | ≥ 38 of 40 | | 40 of 40 at the tt code | | schematic |
-| The same at -40 C (stretch) | ≥ 38 of 40 | | 40 of 40 at the tt code | | schematic |
-| OTA DC gain | ≥ 70 dB | 81.7 dB | 79.4 dB | 80.2 dB | schematic |
-| Phase margin at β ½ | ≥ 60° | 76.3° | 80.1° | 71.5° | schematic |
-| Phase margin at β 1 | ≥ 45° | 64.6° | 69.0° | 59.3° | schematic |
-| CMFB phase margin | ≥ 45° | 74.1° | 73.7° | 74.6° | schematic |
-| Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.040 % | | | schematic |
-| Comparator offset sigma, 30 samples | ≤ 6 mV | 3.43 mV | 3.54 mV | 3.41 mV | schematic |
-| Power while converting | ≤ 3.0 mW | 1.22 mW | | | schematic |
-| Model agreement | ≤ 0.3 mV | not built | | | model |
-| Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
-
-The SFDR at fast misses because the hold at the tt code is 13.0 ns at ff, too short after full-scale sign reversals. The phase margins are not extracted yet, because the OTA is not drawn yet. Everything that is not met or not built stands in `signoff/pending` with its reason, and the run ends SIGNOFF OPEN. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
-
+RESULTS_PLACEHOLDER
 
 ## Pins
 
@@ -51,7 +30,7 @@ The SFDR at fast misses because the hold at the tt code is 13.0 ns at ff, too sh
 | VREFP, VREFN | reference | 1.05 V and 0.55 V |
 | VCM, VCMX | reference | 0.8 V output common mode, 0.35 V summing node while sampling |
 | IBIAS | input | 20 µA into the macro |
-| CLK | input | 10 MHz sample clock, 50 % duty, high while sampling |
+| CLK | input | 10 MHz sample clock, 50 % duty, high while sampling; Δt scales with its high time |
 | TRIM[2:0] | input | static Δt trim code |
 | DHI, DLO | output | flash decisions, thermometer code, to be sampled when P2E falls |
 | P1, P2, P2E | output | buffered phases for the next stage; P2E falls at its sampling instant |
@@ -60,15 +39,15 @@ The decision latches are preset to D = 0 while sampling. A comparator that decid
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Use
 
-Run the main job, the whole stage on transistors converting the ramp at the typical corner and printing its figures:
+Run the main job, the whole stage on transistors (the OTA extracted from its layout) converting the ramp at the typical corner and printing its figures:
 
     make ramp
 
-Run the tests exactly as continuous integration does, after its installs (generated files checked, pytest, `signoff run` on each configuration, then the pending list):
+Run the tests exactly as continuous integration does, after its installs (generated files checked, the OTA layout drawn, pytest, `signoff run` on each configuration, then the pending list):
 
     make check
 
@@ -76,20 +55,31 @@ One bench at one corner, while you work:
 
     make bench BENCH=ota_loop CORNER=slow
 
-The trim search at the typical process, which records `trim/codes.csv` and regenerates `trim/codes.spice`:
+The OTA layout alone, written to `build/gds/ota.gds` (never committed), and its picture:
 
-    make trim
+    make layout
+
+The trim search at the five processes at 27 C and 1.8 V, which records `trim/codes.csv` and regenerates `trim/codes.spice`, and at the 40 mismatch dice of ss (several CPU-hours):
+
+    make trim-processes
+    make trim-seeds
+    make windows
+
+Each process at its recorded code at the supply and temperature ends, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
+
+    make ends
+    make crossed
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: bootstrap_switch, cap_array, mdac, ota, bias, comparator, flash, phase_gen, gates, stage |
-| `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/` |
+| `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/`, and the corners run outside sign-off |
 | `benhold/` | measurement code, trim search and mismatch command |
-| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators |
+| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script |
 | `tables/` | generated gm/ID and delay tables |
 | `trim/` | recorded trim codes and the generated deck include |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, block figures, CPU times and design failure notes |
-| `tests/` | pytest tests of the measurement and trim code |
+| `doc/` | design review, block figures, trim windows, corner tables, CPU times, the layout picture and design failure notes |
+| `tests/` | pytest tests of the measurement and trim code, and the planted faults in `tests/faults/` |

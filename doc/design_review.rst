@@ -85,12 +85,12 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R3-3
      - The output common mode sat up to 55 mV off VCM at the fast corner and spread with a sigma of about 15 mV under mismatch, because the CMFB error against its replica was divided by no loop gain.
      - high
-     - The common-mode loop is given gain, so the output common mode stays within 10 mV of VCM at the residue instant and 15 mV at the strobe, with a sigma of at most 5 mV.
+     - The refresh reference of the CMFB follows the loop's own control voltage through a buffer, so the loop gain divides the mirror and replica errors. The output common mode must stay within 10 mV of VCM at the residue instant and 15 mV at the strobe, with a sigma of at most 5 mV.
      - ``ramp`` and ``sine`` print ``cm_strobe_mv`` and ``cm_residue_mv`` (rows ``cm_strobe``, ``cm_residue``, ``cm_strobe_sine``, ``cm_residue_sine``); ``mismatch`` prints the common mode at the strobe (row ``mismatch_common_mode``); ``ota_loop`` under mismatch (row ``ota_cm_offset_sigma``).
    * - R3-4
      - Each hold started with a 100 mV common-mode dip, because the outputs were forced to VCM in p1 while the CMFB sense node was reset.
      - medium
-     - The outputs are shorted together in p1 and the CMFB stays closed through the phase change.
+     - The outputs are shorted together in p1, and two sense capacitor pairs take turns, so the CMFB stays closed through the phase change. The common mode after a full-scale reversal at the shortest codes of each window is still open.
      - The common-mode rows of ``ramp`` and ``sine``, and the common mode at the strobe that ``make trim`` prints for every code.
    * - R3-5
      - The mismatch bench printed the spacing of its record's levels as a decision error.
@@ -110,5 +110,5 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R3-8
      - The trim windows ran off the top of the range (codes 5 to 7 at ff), because the hold delay range was too short for the residue to limit it.
      - high
-     - The hold delay range is moved up to about 7 to 35 ns at typical, so both ends of each window fall inside it.
+     - The hold delay is timed from the CLK high time by a ratio of MIM capacitors, from about 7 to 35 ns at every process, supply and temperature, so both ends of each window fall inside the range.
      - ``make trim`` prints each window against the range rules; ``make ends`` at the supply and temperature ends; ``sfdr_hold`` at fast on the ff code.

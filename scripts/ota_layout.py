@@ -437,14 +437,18 @@ def unit_key(requests, model, finger_width, length, fingers):
     return key
 
 
-def resistor_item(device, requests):
-    length = device["l"]
-    key = f"res_high_po_0p35_l{length:g}".replace(".", "p")
-    requests[key] = ("res_high_po_0p35", {"l": f"{length:g}"})
+def kit_item(device, requests, generator, parameters):
+    """An item drawn by one of the kit's generators, keyed by its parameters."""
+    key = (generator + "".join(f"_{name}{value:g}" for name, value in parameters.items())).replace(".", "p")
+    requests[key] = (generator, {name: f"{value:g}" for name, value in parameters.items()})
     item = Item(device["name"])
     item.key = key
     item.device = device
     return item
+
+
+def resistor_item(device, requests):
+    return kit_item(device, requests, "res_high_po_0p35", {"l": device["l"]})
 
 
 def build_resistor_item(item, cells):
@@ -466,13 +470,7 @@ def build_resistor_item(item, cells):
 
 
 def capacitor_item(device, requests):
-    width, length = device["w"], device["l"]
-    key = f"cap_mim_m3_1_w{width:g}_l{length:g}".replace(".", "p")
-    requests[key] = ("cap_mim_m3_1", {"w": f"{width:g}", "l": f"{length:g}"})
-    item = Item(device["name"])
-    item.key = key
-    item.device = device
-    return item
+    return kit_item(device, requests, "cap_mim_m3_1", {"w": device["w"], "l": device["l"]})
 
 
 def build_capacitor_item(item, cells):

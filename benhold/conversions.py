@@ -44,10 +44,10 @@ def extract(wave, vdd, source=None, start=0.0):
 
     wave holds time, src_p, src_n, outp, outn, dhi, dlo, p2e and the inner
     xdut.ph1e and xdut.strobe. A conversion is sampled when ph1e falls, compared
-    when the strobe rises and read when P2E falls, as it crosses 90 % of the supply. The output common mode is
-    taken at the strobe (cm_hold) and when P2E falls (cm_res). source(t), if given, replaces
-    the saved source difference (for an analytic stimulus). Conversions sampled
-    before `start` are left out.
+    when the strobe rises and read when P2E falls, as it crosses 90 % of the
+    supply. The output common mode is taken at the strobe (cm_hold) and when P2E
+    falls (cm_res). source(t), if given, replaces the saved source difference (for
+    an analytic stimulus). Conversions sampled before `start` are left out.
     """
     time = _node(wave, "time")
     if time.size < 2 or np.any(np.diff(time) < 0):

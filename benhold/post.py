@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import measure, stimuli
+from . import measure, stimuli, trim
 from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
@@ -65,7 +65,13 @@ def ramp(wave, vdd):
 def startup(wave, vdd):
     start = stimuli.sampling_time(stimuli.STARTUP_SETTLE) - 0.2 * stimuli.PERIOD
     records = take(extract(wave, vdd, start=start), 0, stimuli.trim_levels().size)
-    return static_figures(records)
+    figures = static_figures(records)
+
+    # Report the four decisions in place of a decision error, which on this short record would
+    # only be the spacing of its levels around each threshold
+    del figures["decision_error_mv"]
+    figures["decisions_right"] = int(trim.judge(records)["decisions_right"])
+    return figures
 
 
 def sine(wave, vdd):

@@ -1,7 +1,7 @@
 Simulation time
 ===============
 
-Each ngspice run is one single-threaded process. The times below are the wall time of each run in the sign-off run of 2026-12-20 (``signoff run signoff/benhold.toml`` on the 8-core build machine, 26 minutes in all, 185 CPU-minutes). signoff keeps at most one run on each core, so the wall time of a run is close to its CPU time. Mismatch benches give the mean over their samples.
+Each ngspice run is one single-threaded process. The times below are the wall time of each run in the sign-off run inside ``.ci/run`` in a clean clone of commit c7309f8 on 2026-12-21, on the 8-core build machine. During that run the machine also carried two further simulation jobs (the crossed corners and the supply and temperature ends, two runs at a time), so the times are somewhat longer than the CPU time of each run. Mismatch benches give the mean over their samples. The OTA is extracted from its layout in every stage bench.
 
 .. list-table::
    :header-rows: 1
@@ -12,50 +12,56 @@ Each ngspice run is one single-threaded process. The times below are the wall ti
      - fast
      - Budget
    * - ramp, 66 conversions
-     - 447 s
-     - 457 s
-     - 423 s
+     - 1400 s
+     - 1429 s
+     - 1140 s
      - 300 s
    * - sine, 66 conversions
-     - 427 s
-     - 440 s
-     - 408 s
+     - 1315 s
+     - 1398 s
+     - 1338 s
      - 300 s
-   * - startup, 20 conversions
-     - 151 s
-     - 151 s
-     - 142 s
-     -
-   * - mismatch, 12 conversions a sample, 40 samples at -40 C and 40 at 0 C
-     -
-     - 92 s and 94 s
-     -
-     - 60 s
-   * - comparator, a sample
-     - 19 s
-     -
-     -
+   * - startup, 16 conversions
+     - 265 s
+     - 267 s
+     - 222 s
      -
    * - flash
-     - 70 s
-     - 71 s
-     - 66 s
+     - 158 s
+     - 160 s
+     - 140 s
      -
-   * - ota_loop
-     - 2.1 s
-     - 2.7 s
-     - 1.9 s
+   * - comparator, a sample of 30
+     - 25 s
+     - 29 s
+     - 28 s
+     -
+   * - phase_gen
+     - 66 s (mean of the three corners)
+     -
+     -
+     -
+   * - ota_loop, a run
+     - 16 s (mean of 23 runs)
+     -
+     -
      -
    * - caps, a sample
      - 0.3 s
      -
      -
      -
+   * - mismatch, 8 conversions a sample
+     -
+     - not run: the 40 dice have no trim codes yet, and every sample stops at once
+     -
+     - 60 s
 
-The full-stage transients are over their budget by about half. Each conversion costs about 7 s, because the stage holds several hundred kit transistors, with 14 bootstrapped switches in the stage and 4 more in the next-stage load, and the accuracy of the residue needs ``reltol=1e-4``. With the default ``reltol=1e-3`` a 4-conversion check moved the residue by up to 1.4 mV, and a larger ``trtol`` moved the hold by 2.5 mV, so neither is used. The comparator offset row has since been extended to the slow and fast corners, which adds 60 samples of about 19 s.
-
+A 66-conversion transient with the extracted OTA costs about three times the 447 s that the schematic OTA took in the first build, partly from the shared machine and partly from the extracted netlist, whose units are simulated one by one and whose wiring capacitance adds nodes. The 5-CPU-minute budget of a 64-conversion transient is missed by a factor of four, and it stands in ``signoff/pending``. A run of the 8-conversion record with the extracted OTA took about 90 s on a lightly loaded core (one code of the ss trim search), so the 80 mismatch samples, once their codes are recorded, will add about 120 CPU-minutes to the sign-off run.
 
 Continuous integration
 ----------------------
 
-``bash .ci/run`` in a fresh clone with an empty HOME, on the same 8-core machine on 2026-12-20, took 1399 s of wall time (23 minutes), of which 1392 s were the sign-off run, against the 30-minute aim. It ended SIGNOFF OPEN with exit status 0.
+``bash .ci/run`` in a fresh clone of commit c7309f8 with an empty HOME, on the same machine and with the same further jobs beside it, took 1702 s of wall time (28 minutes), against the 30-minute aim, with the mismatch samples stopping at once. It ended with exit status 2, because two rows that it missed (the held SFDR and the common mode over the sine) were not yet listed in ``signoff/pending``. They are listed now.
+
+The trim search at the five processes took 24 minutes of wall time and 70 CPU-minutes, and the ss search alone 12 minutes.

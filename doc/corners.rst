@@ -219,3 +219,56 @@ What fails at the crossed corners:
 - At ss with the passives low, the output common mode at the strobe is 81 mV off VCM after the full-scale reversal at code 2 (the fault of the short codes described in the trim page), and the hold error is 6.5 mV.
 
 Every other figure meets its limit. These cases stand in ``signoff/pending`` and have not been mended yet.
+
+Supply and temperature ends
+---------------------------
+
+The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code: hold error at most 15 mV, residue error at most 1.0 mV and the four decisions right. The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
+
+Runs: ``make ends`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0``, then ``ota_loop`` at the five processes alone).
+
+Each cell gives the hold error and the residue error in mV, the decisions, and the OTA crossover at beta 1/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, code
+     - 1.62 V, -40 C
+     - 1.98 V, -40 C
+     - 1.62 V, 85 C
+     - 1.98 V, 85 C
+   * - tt, 2
+     - 1.85 / 0.27 / right / 112 MHz, pass
+     - 1.42 / 0.25 / right / 111 MHz, pass
+     - 2.37 / 0.32 / right / 82 MHz, pass
+     - 1.50 / 0.31 / right / 83 MHz, pass
+   * - ss, 2
+     - 1.25 / 0.38 / right / 110 MHz, pass
+     - 0.58 / 0.23 / right / 108 MHz, pass
+     - 6.05 / 0.64 / right / 81 MHz, pass
+     - 3.89 / 0.36 / right / 82 MHz, pass
+   * - ff, 3
+     - 0.32 / 0.30 / right / 113 MHz, pass
+     - 1.08 / 0.27 / right / 114 MHz, pass
+     - 3.48 / 0.27 / right / 82 MHz, pass
+     - 0.99 / 0.28 / right / 83 MHz, pass
+   * - sf, 3
+     - 0.23 / 0.28 / right / 112 MHz, pass
+     - 0.36 / 0.24 / right / 113 MHz, pass
+     - 2.86 / 0.25 / right / 84 MHz, pass
+     - 0.61 / 0.24 / right / 86 MHz, pass
+   * - fs, 3
+     - 0.46 / 0.42 / right / 109 MHz, pass
+     - 0.61 / 0.29 / right / 107 MHz, pass
+     - 2.49 / 1.46 / right / 73 MHz, fail
+     - 2.06 / 0.88 / right / 73 MHz, pass
+
+At 27 C and 1.8 V the crossover at beta 1/2 is 92, 90, 94, 94 and 88 MHz at tt, ss, ff, sf and fs, against 60 MHz.
+
+What fails at the ends:
+
+- fs at 1.62 V, 85 C: the residue error is 1.46 mV at code 3, so the fs code leaves its window there.
+- The OTA gain at the edge of the swing falls below 70 dB at 1.62 V, 85 C at every process: 67.9 dB (tt), 66.5 dB (ss), 69.4 dB (ff), 69.6 dB (sf) and 65.2 dB (fs).
+- The least OTA VDS margin is 89 mV at ff, 73 mV at fs and 55 mV at fs, 1.98 V, both at 85 C.
+
+The crossover meets 60 MHz at every end (73 MHz at least, fs at 85 C). These cases stand in ``signoff/pending`` and have not been mended yet.

@@ -57,11 +57,13 @@ Each ngspice run is one single-threaded process. The times below are the wall ti
      -
      - 60 s
 
-A 66-conversion transient with the extracted OTA costs about three times the 447 s that the schematic OTA took in the first build, partly from the shared machine and partly from the extracted netlist, whose units are simulated one by one and whose wiring capacitance adds nodes. The 5-CPU-minute budget of a 64-conversion transient is missed by a factor of four, and it stands in ``signoff/pending``. A run of the 8-conversion record with the extracted OTA took about 90 s on a lightly loaded core (one code of the ss trim search), so the 80 mismatch samples, once their codes are recorded, will add about 120 CPU-minutes to the sign-off run.
+A 66-conversion transient with the extracted OTA costs about three times the 447 s that the schematic OTA took in the first build, because of the extracted netlist, whose units are simulated one by one and whose wiring capacitance adds nodes. The 5-CPU-minute budget of a 64-conversion transient is missed by a factor of four, and it stands in ``signoff/pending``. A run of the 8-conversion record with the extracted OTA took about 90 s on a lightly loaded core (one code of the ss trim search), so the 80 mismatch samples, once their codes are recorded, will add about 120 CPU-minutes to the sign-off run.
 
 Continuous integration
 ----------------------
 
 ``bash .ci/run`` in a fresh clone of commit c7309f8 with an empty HOME, on the same machine and with the same further jobs beside it, took 1702 s of wall time (28 minutes), against the 30-minute aim, with the mismatch samples stopping at once. It ended with exit status 2, because two rows that it missed (the held SFDR and the common mode over the sine) were not yet listed in ``signoff/pending``. They are listed now.
+
+The same run on commit a3e169a, in a fresh clone with an empty HOME and with nothing else running beside it, took 1663 s of wall time (28 minutes) and ended with exit status 0: SIGNOFF OPEN for the stage and SIGNOFF PASS for the OTA. Its full-stage runs took 1440, 1431 and 1323 s (ramp), 1397, 1434 and 1213 s (sine) and 388, 349 and 334 s (startup) at typical, slow and fast, so the long runs cost about as much on a quiet machine, and the extracted OTA roughly triples the cost of a stage transient.
 
 The trim search at the five processes took 24 minutes of wall time and 70 CPU-minutes, and the ss search alone 12 minutes.

@@ -18,7 +18,7 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit c7309f8 on 2026-12-21. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (2, 2 and 3).
+Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit c7309f8 on 2026-12-21, and again, with the same figures, in a clean clone of commit a3e169a. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (2, 2 and 3).
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below was made by `signoff run signoff/benhold.toml` and `signoff r
 | Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 67.1° | 66.1° | 64.0° | extracted |
 | CMFB phase margin | ≥ 45° | 71.8° | 66.2° | 72.8° | extracted |
 | Loop crossover at β ½ | ≥ 60 MHz | 92 MHz | 110 MHz | 83 MHz | extracted |
-| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.2 and 22.3 mV | 8.7 and **23.1 mV** | 6.5 and 7.8 mV | schematic, OTA extracted |
+| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.2 and **22.3 mV** | 8.7 and **23.1 mV** | 6.5 and 7.8 mV | schematic, OTA extracted |
 | Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 3.0 and 4.1 mV | 4.0 and 5.2 mV | 3.8 and 3.8 mV | schematic, OTA extracted |
 | Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
 | Comparator offset sigma behind the threshold capacitors, 30 samples | ≤ 6 mV | 3.2 to 3.3 mV at the three corners | | | schematic |
@@ -44,7 +44,7 @@ Every figure below was made by `signoff run signoff/benhold.toml` and `signoff r
 | Model agreement | ≤ 0.3 mV | not built | | | model |
 | Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
 
-The configuration of the OTA alone ends SIGNOFF PASS. The stage's configuration ends SIGNOFF OPEN: the held SFDR at typical and slow and the common mode over the sine at slow are missed, because tt and ss run at code 2, one of the short codes where the hold has not settled after the sine's large steps, and their windows stop at code 4 because the residue rings after the DAC step with the extracted OTA. The 40 mismatch dice have no trim codes yet, so the mismatch rows are not measured. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
+The configuration of the OTA alone ends SIGNOFF PASS. The stage's configuration ends SIGNOFF OPEN: the held SFDR and the common mode at the strobe over the sine are missed at typical and slow, because tt and ss run at code 2, one of the short codes where the hold has not settled after the sine's large steps, and their windows stop at code 4 because the residue rings after the DAC step with the extracted OTA. The 40 mismatch dice have no trim codes yet, so the mismatch rows are not measured. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
 
 ![OTA layout](doc/ota_layout.png)
 

@@ -35,7 +35,6 @@ def judge(records):
             "passed": passed}
 
 
-
 def judge_wave(wave, vdd):
     """Judge one code from its transient, after the warm-up conversions."""
     records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.trim_levels().size)

@@ -68,7 +68,8 @@ def window_faults(row, codes=8):
 
 
 def windows():
-    rows = [row for row in load() if row["seed"] == ""]
+    table = load()
+    rows = [row for row in table if row["seed"] == ""]
     for process in PROCESSES:
         found = [row for row in rows if row["process"] == process]
         if not found:
@@ -78,7 +79,7 @@ def windows():
         faults = window_faults(row)
         print(f"{process}: code {row['code']}, window {row['window_low']}..{row['window_high']}, "
               f"{'; '.join(faults) if faults else 'keeps the range rules'}")
-    seeds = [row for row in load() if row["seed"] != ""]
+    seeds = [row for row in table if row["seed"] != ""]
     if seeds:
         rejected = [row["seed"] for row in seeds if row["status"] != "trimmed"]
         print(f"{len(seeds)} dice recorded, {len(rejected)} rejected"

@@ -10,7 +10,7 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables layout ramp sine bench trim trim-processes trim-seeds windows ends crossed test check clean
+.PHONY: all stimuli tables layout ramp sine bench trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
 
 all: stimuli
 
@@ -52,6 +52,13 @@ trim-processes: stimuli layout
 trim-seeds: stimuli layout
 	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 --out build/trim/seeds
 	$(PYTHON) scripts/trim_codes.py record build/trim/seeds/spec/trim/*/
+
+# Judge the stored searches again with the present rules of benhold/trim.py, without simulating,
+# and record their codes
+trim-judge:
+	$(PYTHON) -m benhold.trim --judge build/trim/processes/spec/trim/*/ build/trim/seeds/spec/trim/*/
+	$(PYTHON) scripts/trim_codes.py record build/trim/processes/spec/trim/*/ build/trim/seeds/spec/trim/*/
+	$(PYTHON) scripts/trim_codes.py spice
 
 windows:
 	$(PYTHON) scripts/trim_codes.py windows

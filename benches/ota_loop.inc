@@ -148,14 +148,14 @@ xm d g 0 b sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={0.145*w} as={0.14
 xrtail xota.tail otabias vdd vdd replica_pfet_lvt w=260 l=1 nf=26
 xrpair1 xota.fold1 inp xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
 xrpair2 xota.fold2 inn xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
-xrsink1 xota.fold1 xota.vbn vss vss replica_nfet w=140 l=2 nf=14
-xrsink2 xota.fold2 xota.vbn vss vss replica_nfet w=140 l=2 nf=14
+xrsink1 xota.fold1 xota.vbn vss vss replica_nfet w=210 l=2 nf=14
+xrsink2 xota.fold2 xota.vbn vss vss replica_nfet w=210 l=2 nf=14
 xrncas1 outn xota.vcn1 xota.fold1 vss replica_nfet w=24 l=0.5 nf=2
 xrncas2 outp xota.vcn2 xota.fold2 vss replica_nfet w=24 l=0.5 nf=2
-xrpcas1 outn xota.vcp xota.up1 xota.up1 replica_pfet_lvt w=130 l=1 nf=12
-xrpcas2 outp xota.vcp xota.up2 xota.up2 replica_pfet_lvt w=130 l=1 nf=12
-xrtop1 xota.up1 xota.vbp vdd vdd replica_pfet w=40 l=2 nf=4
-xrtop2 xota.up2 xota.vbp vdd vdd replica_pfet w=40 l=2 nf=4
+xrpcas1 outn xota.vcp xota.up1 xota.up1 replica_pfet_lvt w=260 l=1 nf=12
+xrpcas2 outp xota.vcp xota.up2 xota.up2 replica_pfet_lvt w=260 l=1 nf=12
+xrtop1 xota.up1 xota.vbp vdd vdd replica_pfet w=424 l=4 nf=16
+xrtop2 xota.up2 xota.vbp vdd vdd replica_pfet w=424 l=4 nf=16
 xrcmfb1 xota.up1 xota.cmgate vdd vdd replica_pfet w=36 l=1 nf=4
 xrcmfb2 xota.up2 xota.cmgate vdd vdd replica_pfet w=36 l=1 nf=4
 xrboost1 xota.bt1 xota.vbn vss vss replica_nfet w=14 l=2 nf=1

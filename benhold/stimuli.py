@@ -6,7 +6,10 @@ PERIOD = 100e-9
 CLOCK_DELAY = 5e-9
 VCM = 0.8
 VREF = 0.5
-WARMUP = 2
+# Conversions before a record is read. Every transient starts from the DC operating point, where the
+# CMFB sense node has no DC path, so the output common mode starts near a rail and the CMFB needs
+# about three conversions to bring it back.
+WARMUP = 3
 STARTUP_SETTLE = 10
 
 # Sine: 77 cycles in 64 conversions, coherent

@@ -107,7 +107,9 @@ At typical, 1.62 and 1.98 V and -40 and 85 C move Δt by less than 0.5 ns. t_dec
 OTA
 ---
 
-Runs: ``signoff sim signoff/benhold.toml ota_loop --corner typical``, and the same bench at slow and fast, on the schematic with estimated wire loads, before the OTA was drawn. The figures of the drawn and extracted OTA are in the README's results table. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
+Runs: ``signoff sim signoff/benhold.toml ota_loop ota_step -j 3`` (typical, slow and fast, 20 mismatch samples of ota_loop at each), with the OTA extracted from ``make layout``, after the folding sinks were raised above the tail current. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
+
+The folding sinks carry 300 uA against the 280 uA tail, so no cascode turns off while the OTA slews; the top sources carry about 160 uA each, 125 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
 
 The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode.
 
@@ -118,44 +120,52 @@ The common-mode loop senses the outputs on two capacitor pairs that take turns (
      - typical
      - slow
      - fast
-   * - DC gain
-     - 81.3 dB
-     - 78.3 dB
-     - 79.3 dB
+   * - DC gain at the swing edge
+     - 76.3 dB
+     - 73.4 dB
+     - 74.0 dB
    * - phase margin at beta 1/2, amplify load
-     - 86.1 deg
-     - 85.8 deg
-     - 81.9 deg
+     - 86.0 deg
+     - 86.2 deg
+     - 82.6 deg
    * - phase margin at beta 1, hold load
-     - 69.9 deg
-     - 70.1 deg
-     - 65.6 deg
+     - 77.0 deg
+     - 74.9 deg
+     - 76.2 deg
    * - common-mode loop phase margin, lowest of three states
-     - 64.3 deg
-     - 59.7 deg
-     - 66.9 deg
+     - 69.5 deg
+     - 63.0 deg
+     - 71.3 deg
    * - crossover at beta 1/2
-     - 103.7 MHz
-     - 121.7 MHz
-     - 96.0 MHz
+     - 84.1 MHz
+     - 102.0 MHz
+     - 75.7 MHz
    * - crossover at beta 1
-     - 208.8 MHz
-     - 249.2 MHz
-     - 178.7 MHz
-   * - least tail, sink or cascode VDS margin
+     - 174.9 MHz
+     - 213.9 MHz
+     - 148.2 MHz
+   * - least VDS margin over saturation
      - 137 mV
-     - 163 mV
-     - 105 mV
+     - 165 mV
+     - 103 mV
    * - output common-mode offset
-     - -0.06 mV
-     - -0.12 mV
-     - 0.15 mV
+     - 0.75 mV
+     - 0.29 mV
+     - 1.36 mV
+   * - 0.5 V step at beta 1/2, error 20 ns after the step
+     - 0.53 mV
+     - 1.22 mV
+     - 0.88 mV
+   * - the same, 30 ns after the step
+     - 0.020 mV
+     - 0.081 mV
+     - 0.005 mV
    * - power, OTA and CMFB
-     - 1.07 mW
-     - 0.89 mW
-     - 1.24 mW
+     - 1.45 mW
+     - 1.22 mW
+     - 1.68 mW
 
-Under mismatch (``--corner slow --samples 20``) the output common-mode offset has a sigma of 2.79 mV (-6.2 to +3.7 mV), the least gain is 72.7 dB and the least common-mode phase margin 49.7 deg. The phase margins at beta 1 in the first build's tables were measured with the Cs halves floating, because ngspice rejected the bench's ``alter`` of the hold gate source. The bench now sets it right.
+Under mismatch at slow (20 samples) the output common-mode offset has a sigma of 3.35 mV (-7.1 to +7.2 mV), the least common-mode phase margin is 50.9 deg and the least gain at the swing edge 68.6 dB; the specification holds the gain at the nominal device, so this is not a row, but it is below the nominal bar and is recorded here.
 
 Comparator and flash
 --------------------

@@ -1,9 +1,9 @@
 Trim
 ====
 
-The hold delay Δt carries a 3-bit trim, one code for each process, chosen at 27 C and 1.8 V. For each code the trim search converts a short record of 8 conversions (two warm-up conversions at +0.49 V, then +0.49, -0.49, +0.185, -0.185, +0.065 and -0.065 V), so full scale reverses sign once and each threshold is tested 60 mV outside and inside. A code passes when the hold error at the strobe is at most 15 mV at every level, the residue error is at most 1.0 mV, and the decisions are D = +-1 at +-0.185 V and D = 0 at +-0.065 V. The code recorded is the centre of the longest passing run, rounded down. A die with no passing code is recorded as rejected.
+The hold delay Δt carries a 3-bit trim, one code for each process, chosen at 27 C and 1.8 V. For each code the trim search converts a short record of 9 conversions (three warm-up conversions at +0.49 V, then +0.49, -0.49, +0.185, -0.185, +0.065 and -0.065 V), so full scale reverses sign once and each threshold is tested 60 mV outside and inside. A code passes when, at every level, the hold error at the strobe is at most 15 mV, the residue error is at most 1.0 mV, the output common mode is within 15 mV of VCM at the strobe and within 10 mV at the residue instant, and the decisions are D = +-1 at +-0.185 V and D = 0 at +-0.065 V. The code recorded is the centre of the longest passing run, rounded down. A die with no passing code is recorded as rejected.
 
-Hold error sets the short end of each window and the residue the long end. The common mode at the strobe is printed beside each code and is not part of the search.
+The hold error and the common mode at the strobe set the short end of each window, and the residue the long end. The record has three warm-up conversions because every transient starts from the DC operating point, where the CMFB sense node has no DC path and the output common mode starts near a rail (see the note on the common-mode start-up).
 
 Windows and codes
 -----------------

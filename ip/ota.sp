@@ -11,20 +11,20 @@ xm1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 a
 xm2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID 12, 140 uA, minimum L for low input capacitance
 
 * Folding sinks
-xm5 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=14 ad=20.3 as=20.3 pd=144.2 ps=144.2 $ 210 uA, gm/ID 12, vdsat 0.15 V, L 2 for drain resistance at VDS 0.28
-xm6 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=14 ad=20.3 as=20.3 pd=144.2 ps=144.2 $ 210 uA, gm/ID 12, vdsat 0.15 V, L 2 for drain resistance at VDS 0.28
+xm5 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=210 l=2 nf=14 ad=30.45 as=30.45 pd=214.2 ps=214.2 $ 300 uA, above the 280 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
+xm6 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=210 l=2 nf=14 ad=30.45 as=30.45 pd=214.2 ps=214.2 $ 300 uA, above the 280 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
 
 * NMOS cascodes
-xm7 outn vcn1 fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 70 uA, gm/ID 15, L 0.5 keeps the fold pole high
-xm8 outp vcn2 fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 70 uA, gm/ID 15, L 0.5 keeps the fold pole high
+xm7 outn vcn1 fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 160 uA, 20 uA at full slew, L 0.5 keeps the fold pole high
+xm8 outp vcn2 fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 160 uA, 20 uA at full slew, L 0.5 keeps the fold pole high
 
 * PMOS cascodes
-xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.85 pd=133.6 ps=133.6 $ 70 uA, gm/ID 11, lvt so that vcp stays above 0.4 V at ss
-xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=130 l=1 nf=12 ad=18.85 as=18.85 pd=133.6 ps=133.6 $ 70 uA, gm/ID 11, lvt so that vcp stays above 0.4 V at ss
+xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ 160 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
+xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ 160 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
 
 * Top current sources
-xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ fixed 25 uA, gm/ID 10, L 2 for drain resistance
-xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ fixed 25 uA, gm/ID 10, L 2 for drain resistance
+xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=4 nf=16 ad=61.48 as=61.48 pd=432.6 ps=432.6 $ fixed 125 uA, L 4 for drain resistance
+xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=4 nf=16 ad=61.48 as=61.48 pd=432.6 ps=432.6 $ fixed 125 uA, L 4 for drain resistance
 xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
 xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
 
@@ -59,18 +59,19 @@ xmla2 na2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xmlb2 vcn2 na2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, lvt keeps the pair drains above 0.75 V at ss
 
 * Booster compensation
-* Sets the booster crossover near 120 MHz, under the follower and fold poles.
-xcb1 vcn1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcb2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* About 0.2 pF each. Sets the booster crossover under the follower and the drawn fold-node poles; at 0.1 pF the
+* extracted stage rang for 20 ns after the DAC step.
+xcb1 vcn1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcb2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Top source bias
 xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
-xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ density of the fixed top sources
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ density of the fixed top sources
 
 * PMOS cascode bias
-* The drop across the resistor sets the VDS of the top sources to about 0.42 V.
+* The drop across the resistor sets the VDS of the top sources.
 xmbq vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 10 uA
-xmcp vcp vcp uref uref sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ density of the PMOS cascodes
+xmcp vcp vcp uref uref sky130_fd_pr__pfet_01v8_lvt w=18.5 l=1 ad=5.365 as=5.365 pd=37.58 ps=37.58 $ about the current density of the PMOS cascodes
 xruref vdd uref vss sky130_fd_pr__res_high_po_0p35 l=38
 xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ holds vcp against the common-mode swing of up1 and up2, which the cascode gates carry into it
 

@@ -665,14 +665,15 @@ def main():
 
     # Interleave the folding sinks one finger a unit, also ABBA
     sinks = ["xm5", "xm6", "xm6", "xm5"] * 7
-    sink_units = [dummy("nfet_01v8", 10, 2, "vss")] + [unit(name, 1) for name in sinks]
-    sink_units += [dummy("nfet_01v8", 10, 2, "vss")]
+    sink_units = [dummy("nfet_01v8", 15, 2, "vss")] + [unit(name, 1) for name in sinks]
+    sink_units += [dummy("nfet_01v8", 15, 2, "vss")]
     sink_group = Group("sinks", sink_units, "vss", "p", sinks)
 
-    # Mirror the fixed and CMFB top sources about the centre
-    top_order = ["xm11", "xm13", "xm12", "xm14", "xm14", "xm12", "xm13", "xm11"]
-    top_units = [dummy("pfet_01v8", 10, 2, "vdd")] + [unit(name, 2) for name in top_order]
-    top_units += [dummy("pfet_01v8", 10, 2, "vdd")]
+    # Mirror the fixed and CMFB top sources about the centre, two fingers a unit
+    half = ["xm11", "xm11", "xm12", "xm12", "xm13", "xm14", "xm11", "xm11", "xm12", "xm12"]
+    top_order = half + half[::-1]
+    top_units = [dummy("pfet_01v8", 26.5, 4, "vdd")] + [unit(name, 2) for name in top_order]
+    top_units += [dummy("pfet_01v8", 26.5, 4, "vdd")]
     top_group = Group("top", top_units, "vdd", "n", top_order)
 
     # Put the CMFB's NMOS switches in isolated p-wells, one for each body net

@@ -48,7 +48,7 @@ def test_figures_of_a_good_die():
     assert figures["decisions_right"] == 1
     assert figures["record_pass"] == 1
     assert figures["rejected"] == 0
-    assert figures["hold_error_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["hold_error_mv"] == pytest.approx(1.0, abs=1e-6)
     assert figures["cm_strobe_offset_mv"] == pytest.approx(-2.0, abs=1e-6)
     assert figures["cm_strobe_mv"] == pytest.approx(6.0, abs=1e-6)
     assert figures["cm_residue_mv"] == pytest.approx(3.0, abs=1e-6)

@@ -8,17 +8,19 @@ from benhold.measure import MeasureError
 from test_conversions import VDD, synthetic
 
 
-def die(code, window=(2, 6), offset=0.0):
+def die(code, window=(2, 6), offset=0.0, cm_strobe=0.0, cm_residue=0.0):
     """Records of a synthetic die: short codes leave the hold unsettled, long ones the residue."""
     low, high = window
     vin = stimuli.trim_levels()
-    hold_error = 0.030 if code < low else 0.002
+    hold_error = 0.030 if code < low else 0.001
     residue_error = 0.003 if code > high else 0.0002
     vhold = vin + hold_error * np.sign(vin)
     dhi = (vhold > 0.125 + offset).astype(int)
     dlo = (vhold > -0.125 + offset).astype(int)
     vres = 2 * vin - (dhi + dlo - 1) * stimuli.VREF + residue_error * np.sign(vin) + 0.004
-    return {"vin": vin, "vhold": vhold, "vres": vres, "dhi": dhi, "dlo": dlo}
+    return {"vin": vin, "vhold": vhold, "vres": vres, "dhi": dhi, "dlo": dlo,
+            "cm_hold": np.full(vin.size, stimuli.VCM + cm_strobe),
+            "cm_res": np.full(vin.size, stimuli.VCM + cm_residue)}
 
 
 def search(**kwargs):
@@ -51,6 +53,13 @@ def test_wrong_decision_fails_a_code():
     assert not trim.judge(records)["passed"]
 
 
+def test_common_mode_fails_a_code():
+    assert trim.judge(die(4))["passed"]
+    assert not trim.judge(die(4, cm_strobe=0.016))["passed"]
+    assert trim.judge(die(4, cm_strobe=-0.014))["passed"]
+    assert not trim.judge(die(4, cm_residue=-0.011))["passed"]
+
+
 def test_judge_wave_reads_hold_and_decisions():
     levels = list(stimuli.trim_levels())
     wave = synthetic([levels[0]] * stimuli.WARMUP + levels)
@@ -70,3 +79,11 @@ def test_garbled_waveform_fails():
     short = synthetic(levels[:4])
     with pytest.raises(MeasureError):
         trim.judge_wave(short, VDD)
+
+
+def test_stored_search_reads_its_supply(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss27\n.temp 27\n.param vdd=1.62\n")
+    assert trim.folder_vdd(str(tmp_path)) == pytest.approx(1.62)
+    (tmp_path / "header.spice").write_text("* ss27\n.temp 27\n")
+    with pytest.raises(MeasureError):
+        trim.folder_vdd(str(tmp_path))

@@ -67,9 +67,12 @@ windows:
 # there and at 27 C
 ends: stimuli layout trim/codes.spice
 	mkdir -p build
+	status=0; \
 	$(SIGNOFF) sim $(CORNERS) mismatch ota_loop --corner $(PROCESSES) --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 \
-	    --out build/ends/extremes | tee build/ends.log
-	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --samples 0 --out build/ends/nominal | tee -a build/ends.log
+	    --out build/ends/extremes | tee build/ends.log || status=$$?; \
+	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --samples 0 --out build/ends/nominal \
+	    | tee -a build/ends.log || status=$$?; \
+	exit $$status
 
 # Each block's shortest bench once at the crossed corners
 crossed: stimuli layout trim/codes.spice

@@ -99,6 +99,18 @@ def hold_error(vin, vhold):
     return float(np.max(np.abs(vhold - vin)))
 
 
+def hold_settling_error(vin, vhold):
+    """Largest distance of Vhold - Vin from its median over the record.
+
+    A settled hold differs from its input only by the OTA's offset, which is the same at every
+    level; what is left after the median is taken out is the part still settling.
+    """
+    vin = _vector("vin", vin)
+    vhold = _vector("vhold", vhold, vin.size)
+    error = vhold - vin
+    return float(np.max(np.abs(error - np.median(error))))
+
+
 def common_mode_error(common, vcm):
     """Largest |CM - VCM| over the conversions."""
     common = _vector("common", common)

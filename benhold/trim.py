@@ -11,10 +11,12 @@ from .conversions import extract, print_figures, take
 from .rawfile import read_raw
 
 CODES = range(8)
-# The flash needs the hold within 15 mV, but the search judges it to 2 mV after the full-scale
-# reversal, so that the short end of each window is where the hold has settled and lies inside the
-# range: at 15 mV the shortest code (about 7 ns) already passed at tt, ss and fs.
-HOLD_LIMIT = 0.002
+# The flash needs the held output within 15 mV of the input, offset included. The search also
+# needs the hold settled to 2 mV after the full-scale reversal, the die's offset taken out, so that
+# the short end of each window lies inside the range: with 15 mV alone the shortest code (about
+# 7 ns) already passed at tt, ss and fs.
+HOLD_LIMIT = 0.015
+HOLD_SETTLING_LIMIT = 0.002
 RESIDUE_LIMIT = 0.001
 DECISION_POINTS = {0.185: 1, -0.185: -1, 0.065: 0, -0.065: 0}
 CM_STROBE_LIMIT = 0.015
@@ -32,6 +34,7 @@ def judge(records):
     code = measure.decision_code(records["dhi"], records["dlo"])
     residue, _, _, _ = measure.residue_error(vin, records["vres"], code, stimuli.VREF)
     hold = measure.hold_error(vin, records["vhold"])
+    settling = measure.hold_settling_error(vin, records["vhold"])
     decisions_right = True
     for level, expected in DECISION_POINTS.items():
         matches = np.isclose(vin, level, atol=1e-4)
@@ -40,9 +43,11 @@ def judge(records):
         decisions_right &= bool(np.all(code[matches] == expected))
     cm_strobe = measure.common_mode_error(records["cm_hold"], stimuli.VCM)
     cm_residue = measure.common_mode_error(records["cm_res"], stimuli.VCM)
-    passed = (hold <= HOLD_LIMIT and residue <= RESIDUE_LIMIT and decisions_right
+    passed = (hold <= HOLD_LIMIT and settling <= HOLD_SETTLING_LIMIT and residue <= RESIDUE_LIMIT
+              and decisions_right
               and cm_strobe <= CM_STROBE_LIMIT and cm_residue <= CM_RESIDUE_LIMIT)
-    return {"hold_error": hold, "residue_error": residue, "decisions_right": decisions_right,
+    return {"hold_error": hold, "hold_settling": settling, "residue_error": residue,
+            "decisions_right": decisions_right,
             "common_mode": cm_strobe, "common_mode_residue": cm_residue, "passed": passed}
 
 
@@ -82,7 +87,8 @@ def judge_folder(folder, vdd):
     outcomes = []
     for code in CODES:
         outcome = judge_wave(read_raw(os.path.join(folder, f"trim_{code}.raw")), vdd)
-        print(f"trim: code {code} hold {1e3 * outcome['hold_error']:.2f} mV, residue "
+        print(f"trim: code {code} hold {1e3 * outcome['hold_error']:.2f} mV, settling "
+              f"{1e3 * outcome['hold_settling']:.2f} mV, residue "
               f"{1e3 * outcome['residue_error']:.3f} mV, decisions "
               f"{'right' if outcome['decisions_right'] else 'wrong'}, common mode at the strobe "
               f"{1e3 * outcome['common_mode']:.1f} mV, at the residue instant "

@@ -90,8 +90,8 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R3-4
      - Each hold started with a 100 mV common-mode dip, because the outputs were forced to VCM in p1 while the CMFB sense node was reset.
      - medium
-     - The outputs are shorted together in p1, and two sense capacitor pairs take turns, so the CMFB stays closed through the phase change. The common mode after a full-scale reversal at the shortest codes of each window is still open.
-     - The common-mode rows of ``ramp`` and ``sine``, and the common mode at the strobe that ``make trim`` prints for every code.
+     - The outputs are shorted together in p1, and two sense capacitor pairs take turns, so the CMFB stays closed through the phase change. The folding sinks carry more than the tail current, so no cascode turns off while the hold slews, and the trim search fails every code whose common mode is more than 15 mV off VCM at a strobe or 10 mV at a residue instant of its record.
+     - The common-mode rows of ``ramp`` and ``sine``, and the trim search (``make trim``), which judges both common-mode figures for every code; ``tests/test_trim.py``.
    * - R3-5
      - The mismatch bench printed the spacing of its record's levels as a decision error.
      - medium
@@ -105,10 +105,10 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R3-7
      - The whole CI took 27 of its 30 minutes, and a mismatch sample about 90 s against 60 s.
      - medium
-     - The trim and mismatch record is cut from 12 to 8 conversions and keeps the full-scale sign reversal and the four decision points.
+     - The trim and mismatch record is cut from 12 to 9 conversions (three of them warm-up, see the note on the common-mode start-up) and keeps the full-scale sign reversal and the four decision points.
      - ``doc/cpu.rst`` and the CI wall time of a clean clone.
    * - R3-8
      - The trim windows ran off the top of the range (codes 5 to 7 at ff), because the hold delay range was too short for the residue to limit it.
      - high
-     - The hold delay is timed from the CLK high time by a ratio of MIM capacitors, from about 7 to 35 ns at every process, supply and temperature, so both ends of each window fall inside the range.
+     - The hold delay is timed from the CLK high time by a ratio of MIM capacitors, from about 7 to 35 ns at every process, supply and temperature. With the OTA's sinks above its tail current the hold settles to 15 mV even at 7 ns, so the search judges the hold to 2 mV, and both ends of each window fall inside the range.
      - ``make trim`` prints each window against the range rules; ``make ends`` at the supply and temperature ends; ``sfdr_hold`` at fast on the ff code.

@@ -87,3 +87,14 @@ def test_stored_search_reads_its_supply(tmp_path):
     (tmp_path / "header.spice").write_text("* ss27\n.temp 27\n")
     with pytest.raises(MeasureError):
         trim.folder_vdd(str(tmp_path))
+
+
+def test_offset_of_the_hold_is_not_settling():
+    records = die(4)
+    records["vhold"] = records["vhold"] + 0.010
+    outcome = trim.judge(records)
+    assert outcome["hold_error"] == pytest.approx(0.011, abs=1e-6)
+    assert outcome["hold_settling"] == pytest.approx(0.001, abs=1e-6)
+    assert outcome["passed"]
+    records["vhold"] = records["vhold"] + 0.005
+    assert not trim.judge(records)["passed"]

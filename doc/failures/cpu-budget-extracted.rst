@@ -1,0 +1,14 @@
+Simulation time with the extracted OTA
+======================================
+
+The plan gives a 64-conversion transient 5 CPU-minutes and the whole continuous-integration run 30 minutes of wall time on 8 cores. With the OTA extracted from its layout in every stage bench, a 66-conversion transient took 1140 to 1430 s, and the extracted netlist (220 devices, the fingers of each transistor one by one, and its wiring capacitance) costs about three times the schematic OTA.
+
+Attempts:
+
+1. The trim and mismatch record was cut from 12 to 8 conversions (review row R3-7); it is 9 now, with three warm-up conversions (see the note on the common-mode start-up). This takes a third off each mismatch sample and leaves the stage transients as they were.
+2. A looser simulator tolerance, ``reltol=1e-3`` in place of the sign-off's ``1e-4``: a five-conversion run of the trim record at tt, code 3, took 190 s of CPU in place of 286 s (33 % less, on a loaded machine), but the held output moved by up to 1.4 mV and the common mode at the strobe by 14 mV, so the tolerance stays.
+3. Gear integration (``method=gear``) in place of the trapezoidal rule: the same run took 372 s, 30 % more, with the figures within 0.05 mV. Not taken.
+
+Not met. The budget of a transient and of the CI run stands in ``signoff/pending``; ``doc/cpu.rst`` gives the times of the last clean-clone run.
+
+Runs: the five-conversion copy of the trim deck at tt, 27 C, 1.8 V, code 3, with the extracted OTA, under each option, outside CI, timed with ``/usr/bin/time``.

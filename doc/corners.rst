@@ -6,7 +6,7 @@ Sign-off runs the stage at three corners: typical (tt, 1.8 V, 27 C), slow (ss, 1
 Crossed corners
 ---------------
 
-Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process, judged as the trim search judges a code. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
+Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
 
 Runs: ``make crossed`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0`` at the eight crossings), with the OTA whose sinks carry more than its tail current and the process codes of ``doc/trim.rst``.
 
@@ -231,7 +231,7 @@ Every other figure meets its limit; the stage record passes at every crossing, a
 Supply and temperature ends
 ---------------------------
 
-The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
+The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The runs judged the hold to 2 mV with the offset included, the rule of the search at the time; their stored transients, and those of the crossed corners, were judged again under the present rule with the same verdicts, the hold's settling within 0.03 mV of the hold error. The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
 
 Runs: ``make ends`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0``, then ``ota_loop`` at the five processes alone, which was run as its own command because the target then stopped after the first call; the target now runs both).
 

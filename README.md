@@ -18,33 +18,11 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit c7309f8 on 2026-12-21, and again, with the same figures, in a clean clone of commit a3e169a. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (2, 2 and 3).
+Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit CICOMMIT on 2026-12-21. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die.
 
-| Figure | Limit | typical | slow | fast | Source |
-|---|---|---|---|---|---|
-| Residue error, ramp | ≤ 1.0 mV | 0.37 mV | 0.46 mV | 0.28 mV | schematic, OTA extracted |
-| Decision error, ramp | ≤ 60 mV | 5 mV | 5 mV | 5 mV | schematic, OTA extracted |
-| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.28 mV | 0.38 mV | 0.28 mV | schematic, OTA extracted |
-| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | **56.8 dB, not met** | **61.9 dB, not met** | 74.5 dB | schematic, OTA extracted |
-| Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C | ≥ 38 of 40 | | **not measured**, no die codes yet | | schematic, OTA extracted |
-| The same at -40 C (stretch) | ≥ 38 of 40 | | not measured | | schematic, OTA extracted |
-| OTA DC gain | ≥ 70 dB | 81.2 dB | 77.8 dB | 79.3 dB | extracted |
-| Phase margin at β ½ | ≥ 60° | 78.6° | 78.4° | 74.1° | extracted |
-| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 67.4° | 66.1° | 64.7° | extracted |
-| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 67.1° | 66.1° | 64.0° | extracted |
-| CMFB phase margin | ≥ 45° | 71.8° | 66.2° | 72.8° | extracted |
-| Loop crossover at β ½ | ≥ 60 MHz | 92 MHz | 110 MHz | 83 MHz | extracted |
-| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.2 and **22.3 mV** | 8.7 and **23.1 mV** | 6.5 and 7.8 mV | schematic, OTA extracted |
-| Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 3.0 and 4.1 mV | 4.0 and 5.2 mV | 3.8 and 3.8 mV | schematic, OTA extracted |
-| Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
-| Comparator offset sigma behind the threshold capacitors, 30 samples | ≤ 6 mV | 3.2 to 3.3 mV at the three corners | | | schematic |
-| Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.040 % | | | schematic |
-| Power while converting | ≤ 3.0 mW | 1.30 mW | | | schematic, OTA extracted |
-| OTA layout | DRC clean, LVS match | passed in KLayout, Magic and Netgen | | | extracted |
-| Model agreement | ≤ 0.3 mV | not built | | | model |
-| Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
+CITABLE
 
-The configuration of the OTA alone ends SIGNOFF PASS. The stage's configuration ends SIGNOFF OPEN: the held SFDR and the common mode at the strobe over the sine are missed at typical and slow, because tt and ss run at code 2, one of the short codes where the hold has not settled after the sine's large steps, and their windows stop at code 4 because the residue rings after the DAC step with the extracted OTA. The 40 mismatch dice have no trim codes yet, so the mismatch rows are not measured. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
+The configuration of the OTA alone ends SIGNOFF PASS. The stage's configuration ends SIGNOFF OPEN: only the model rows, which come with the real-number model, stand in `signoff/pending` among the rows. Also pending, outside the rows: the model, the datasheet, the noise estimate and the two planted faults that come with them; the simulation-time budget (a 66-conversion transient with the extracted OTA costs about four times its 5 CPU-minutes); and the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, and the ss code's residue at 1.62 V, 85 C. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -92,6 +70,10 @@ The trim search at the five processes at 27 C and 1.8 V, which records `trim/cod
     make trim-processes
     make trim-seeds
     make windows
+
+Judge the stored searches again after a change to the rules in `benhold/trim.py`, without simulating, and record their codes:
+
+    make trim-judge
 
 Each process at its recorded code at the supply and temperature ends, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
 

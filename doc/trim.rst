@@ -105,7 +105,7 @@ At typical the held output's SFDR over the full-scale sine was 81.3 dB at code 2
 Mismatch dice
 -------------
 
-Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 8`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V), from 04:16 to 06:35 on 2026-12-21, on a machine that also ran the five process searches, the crossed corners, the supply and temperature ends and three sine runs. Signoff stopped 13 of the 40 searches (seeds 12, 13 and 17 to 27) at its 30-minute time-out for a bench, after 2 to 7 of their 8 codes. The codes they had finished were kept, and each missing code was simulated from the same deck that signoff wrote, one code a run, with signoff's ngspice start-up file (55 runs). One code simulated that way (seed 12, code 1) gave the same waveform as signoff's own run of it, to the microvolt. A first attempt to finish them ran ngspice without that start-up file, and its transients were discarded. ``benches/corners.toml`` now triples the time-out (``patience = 3``). Every die was then judged from its stored transients with the present rules (``python3 -m benhold.trim --judge``; for the 13 dice a stub ``trim_result.csv`` holding only their process and seed was written first) and recorded with ``scripts/trim_codes.py record``.
+Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 8`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V), from 04:16 to 06:35 on 2026-12-21, on a machine that also ran the five process searches, the crossed corners, the supply and temperature ends and five sine runs. Signoff stopped 13 of the 40 searches (seeds 12, 13 and 17 to 27) at its 30-minute time-out for a bench, after 2 to 7 of their 8 codes. The codes they had finished were kept, and each missing code was simulated from the same deck that signoff wrote, one code a run, with signoff's ngspice start-up file (55 runs). One code simulated that way (seed 12, code 1) gave the same waveform as signoff's own run of it, to the microvolt. A first attempt to finish them ran ngspice without that start-up file, and its transients were discarded. ``benches/corners.toml`` now triples the time-out (``patience = 3``). Every die was then judged from its stored transients with the present rules (``python3 -m benhold.trim --judge``; for the 13 dice a stub ``trim_result.csv`` holding only their process and seed was written first) and recorded with ``scripts/trim_codes.py record``.
 
 .. list-table::
    :header-rows: 1

@@ -25,8 +25,8 @@ xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.
 * Top current sources
 xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=4 nf=16 ad=61.48 as=61.48 pd=432.6 ps=432.6 $ fixed 125 uA, L 4 for drain resistance
 xm12 up2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=4 nf=16 ad=61.48 as=61.48 pd=432.6 ps=432.6 $ fixed 125 uA, L 4 for drain resistance
-xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
-xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share, 43 uA, so the loop can take back more current after a large hold step
+xm13 up1 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share: the rest of the cascode current above the fixed sources, set by the loop
+xm14 up2 cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=4 ad=5.22 as=5.22 pd=37.2 ps=37.2 $ CMFB share: the rest of the cascode current above the fixed sources, set by the loop
 
 * Sink bias
 xmbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA

@@ -10,6 +10,11 @@ VREF = 0.5
 # CMFB sense node has no DC path, so the output common mode starts near a rail and the CMFB needs
 # about three conversions to bring it back.
 WARMUP = 3
+# The ramp holds its first level, -0.49 V at the edge of the swing, through its warm-up. There the
+# common mode returns from the rail slowest: at ss, 1.62 V, -40 C the first conversion read after three
+# warm-ups was still 10.45 mV off VCM at the residue instant, the next two 6.4 and 4.1 mV. So the ramp
+# takes one more.
+RAMP_WARMUP = 4
 STARTUP_SETTLE = 10
 
 # Sine: 77 cycles in 64 conversions, coherent

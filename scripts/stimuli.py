@@ -41,7 +41,7 @@ def sine():
 
 if __name__ == "__main__":
     os.makedirs(FOLDER, exist_ok=True)
-    staircase("ramp", stimuli.ramp_levels())
+    staircase("ramp", stimuli.ramp_levels(), warmup=stimuli.RAMP_WARMUP)
     staircase("trim", stimuli.trim_levels())
     staircase("startup", stimuli.trim_levels(), warmup=stimuli.STARTUP_SETTLE)
     sine()

@@ -5,6 +5,8 @@ CORNERS := benches/corners.toml
 CORNER ?= typical
 SIGNOFF := signoff
 PYTHON ?= python3
+# Parallel runs of the corner targets (make ends JOBS=3)
+JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PROCESSES := tt27,ss27,ff27,sf27,fs27
@@ -45,12 +47,12 @@ bench: stimuli layout trim/codes.spice
 trim: trim-processes trim-seeds windows
 
 trim-processes: stimuli layout
-	$(SIGNOFF) sim $(CORNERS) trim --corner $(PROCESSES) --out build/trim/processes
+	$(SIGNOFF) sim $(CORNERS) trim --corner $(PROCESSES) -j 5 --out build/trim/processes
 	$(PYTHON) scripts/trim_codes.py record build/trim/processes/spec/trim/*/
 	$(PYTHON) scripts/trim_codes.py spice
 
 trim-seeds: stimuli layout
-	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 --out build/trim/seeds
+	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 -j 8 --out build/trim/seeds
 	$(PYTHON) scripts/trim_codes.py record build/trim/seeds/spec/trim/*/
 
 # Judge the stored searches again with the present rules of benhold/trim.py, without simulating,
@@ -69,8 +71,8 @@ ends: stimuli layout trim/codes.spice
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) sim $(CORNERS) mismatch ota_loop --corner $(PROCESSES) --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 \
-	    --out build/ends/extremes | tee build/ends.log || status=$$?; \
-	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --samples 0 --out build/ends/nominal \
+	    -j $(JOBS) --out build/ends/extremes | tee build/ends.log || status=$$?; \
+	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --samples 0 -j $(JOBS) --out build/ends/nominal \
 	    | tee -a build/ends.log || status=$$?; \
 	exit $$status
 
@@ -78,7 +80,7 @@ ends: stimuli layout trim/codes.spice
 crossed: stimuli layout trim/codes.spice
 	mkdir -p build
 	$(SIGNOFF) sim $(CORNERS) switches phase_gen comparator flash ota_loop mismatch --corner $(CROSSED) \
-	    --samples 0 --out build/crossed | tee build/crossed.log
+	    --samples 0 -j $(JOBS) --out build/crossed | tee build/crossed.log
 
 test:
 	$(PYTHON) -m pytest -q tests

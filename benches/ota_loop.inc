@@ -145,11 +145,11 @@ xm d g 0 b sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf} ad={0.145*w} as={0.14
 * Inner OTA nets that this bench reads or breaks, labelled in the layout:
 * vcmfb, cmgate (common-mode loop break), vcmref (sense node operating point),
 * tail, fold1, fold2, up1, up2, vbn, vbp, vcp, vcn1, vcn2, bt1, bt2, rtail (headroom)
-xrtail xota.tail otabias vdd vdd replica_pfet_lvt w=260 l=1 nf=26
+xrtail xota.tail otabias vdd vdd replica_pfet_lvt w=300 l=1 nf=30
 xrpair1 xota.fold1 inp xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
 xrpair2 xota.fold2 inn xota.tail xota.tail replica_pfet_lvt w=160 l=0.35 nf=16
-xrsink1 xota.fold1 xota.vbn vss vss replica_nfet w=210 l=2 nf=14
-xrsink2 xota.fold2 xota.vbn vss vss replica_nfet w=210 l=2 nf=14
+xrsink1 xota.fold1 xota.vbn vss vss replica_nfet w=240 l=2 nf=16
+xrsink2 xota.fold2 xota.vbn vss vss replica_nfet w=240 l=2 nf=16
 xrncas1 outn xota.vcn1 xota.fold1 vss replica_nfet w=24 l=0.5 nf=2
 xrncas2 outp xota.vcn2 xota.fold2 vss replica_nfet w=24 l=0.5 nf=2
 xrpcas1 outn xota.vcp xota.up1 xota.up1 replica_pfet_lvt w=260 l=1 nf=12

@@ -107,9 +107,9 @@ At typical, 1.62 and 1.98 V and -40 and 85 C move Δt by less than 0.5 ns. t_dec
 OTA
 ---
 
-Runs: ``signoff sim signoff/benhold.toml ota_loop ota_step -j 3`` (typical, slow and fast, 20 mismatch samples of ota_loop at each), with the OTA extracted from ``make layout``, after the folding sinks were raised above the tail current. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
+Runs: ``signoff sim signoff/benhold.toml ota_loop`` (typical, slow and fast, and 20 mismatch samples at slow) and ``signoff sim signoff/benhold.toml ota_step --samples 0``, on 2026-12-21, with the OTA extracted from ``make layout`` after its tail was raised to 15:1 and its sinks to 16 fingers. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
 
-The folding sinks carry 300 uA against the 280 uA tail, so no cascode turns off while the OTA slews; the top sources carry about 160 uA each, 125 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
+The tail mirrors IBIAS 15:1, about 320 uA at typical; at 13:1 (280 uA) the stage at ss, 1.62 V, 85 C had no trim code that both settled the hold and met the residue (see the note on the trim window at the hot, low-supply end). The folding sinks carry about 340 uA against it, so no cascode turns off while the OTA slews; the top sources carry about 180 uA each, 125 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
 
 The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode.
 
@@ -121,51 +121,51 @@ The common-mode loop senses the outputs on two capacitor pairs that take turns (
      - slow
      - fast
    * - DC gain at the swing edge
-     - 76.3 dB
-     - 73.4 dB
-     - 74.0 dB
+     - 74.7 dB
+     - 71.8 dB
+     - 72.3 dB
    * - phase margin at beta 1/2, amplify load
-     - 86.0 deg
-     - 86.2 deg
-     - 82.6 deg
+     - 85.0 deg
+     - 84.9 deg
+     - 81.6 deg
    * - phase margin at beta 1, hold load
-     - 77.0 deg
-     - 74.9 deg
-     - 76.2 deg
+     - 75.8 deg
+     - 73.3 deg
+     - 75.5 deg
    * - common-mode loop phase margin, lowest of three states
-     - 69.5 deg
-     - 63.0 deg
-     - 71.3 deg
+     - 66.4 deg
+     - 59.9 deg
+     - 68.1 deg
    * - crossover at beta 1/2
-     - 84.1 MHz
-     - 102.0 MHz
-     - 75.7 MHz
+     - 92.0 MHz
+     - 113.1 MHz
+     - 81.5 MHz
    * - crossover at beta 1
-     - 174.9 MHz
-     - 213.9 MHz
-     - 148.2 MHz
+     - 191.8 MHz
+     - 236.2 MHz
+     - 160.7 MHz
    * - least VDS margin over saturation
-     - 137 mV
-     - 165 mV
-     - 103 mV
+     - 136 mV
+     - 164 mV
+     - 102 mV
    * - output common-mode offset
-     - 0.75 mV
-     - 0.29 mV
-     - 1.36 mV
+     - 0.65 mV
+     - 0.21 mV
+     - 0.96 mV
    * - 0.5 V step at beta 1/2, error 20 ns after the step
-     - 0.53 mV
-     - 1.22 mV
-     - 0.88 mV
+     - 0.27 mV
+     - 0.77 mV
+     - 0.57 mV
    * - the same, 30 ns after the step
-     - 0.020 mV
-     - 0.081 mV
-     - 0.005 mV
+     - 0.008 mV
+     - 0.051 mV
+     - 0.0002 mV
    * - power, OTA and CMFB
-     - 1.45 mW
-     - 1.22 mW
-     - 1.68 mW
+     - 1.62 mW
+     - 1.36 mW
+     - 1.86 mW
 
-Under mismatch at slow (20 samples) the output common-mode offset has a sigma of 3.35 mV (-7.1 to +7.2 mV), the least common-mode phase margin is 50.9 deg and the least gain at the swing edge 68.6 dB; the specification holds the gain at the nominal device, so this is not a row, but it is below the nominal bar and is recorded here.
+Under mismatch at slow (20 samples) the output common-mode offset has a sigma of 2.78 mV (-7.2 to +6.6 mV), the least common-mode phase margin is 48.9 deg and the least gain at the swing edge 69.5 dB; the specification holds the gain at the nominal device, so this is not a row, but it is below the nominal bar and is recorded here.
 
 Comparator and flash
 --------------------

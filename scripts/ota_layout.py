@@ -664,7 +664,7 @@ def main():
     pair_group = Group("pair", pair_units, "tail", "n", pair)
 
     # Interleave the folding sinks one finger a unit, also ABBA
-    sinks = ["xm5", "xm6", "xm6", "xm5"] * 7
+    sinks = ["xm5", "xm6", "xm6", "xm5"] * 8
     sink_units = [dummy("nfet_01v8", 15, 2, "vss")] + [unit(name, 1) for name in sinks]
     sink_units += [dummy("nfet_01v8", 15, 2, "vss")]
     sink_group = Group("sinks", sink_units, "vss", "p", sinks)

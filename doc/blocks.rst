@@ -109,7 +109,7 @@ OTA
 
 Runs: ``signoff sim signoff/benhold.toml ota_loop`` (typical, slow and fast, and 20 mismatch samples at slow) and ``signoff sim signoff/benhold.toml ota_step --samples 0``, on 2026-12-21, with the OTA extracted from ``make layout`` after its tail was raised to 15:1 and its sinks to 16 fingers. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
 
-The tail mirrors IBIAS 15:1, about 320 uA at typical; at 13:1 (280 uA) the stage at ss, 1.62 V, 85 C had no trim code that both settled the hold and met the residue (see the note on the trim window at the hot, low-supply end). The folding sinks carry about 340 uA against it, so no cascode turns off while the OTA slews; the top sources carry about 180 uA each, 125 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
+The tail mirrors IBIAS 15:1, about 320 uA at typical; at 13:1 (280 uA) the stage at ss, 1.62 V, 85 C had no trim code that both settled the hold and met the residue (see the note on the trim window at the hot, low-supply end). The folding sinks carry about 360 uA against it, so no cascode turns off while the OTA slews; the top sources carry about 200 uA each, 127 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
 
 The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode.
 

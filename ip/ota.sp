@@ -7,20 +7,20 @@ xmpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 
 * Tail and input pair
 xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=30 ad=43.5 as=43.5 pd=309 ps=309 $ 15:1, about 320 uA at typical; at 13:1 the stage at ss, 1.62 V, 85 C had no trim code left (too slow to hold and amplify)
-xm1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID about 11, 160 uA, minimum L for low input capacitance
-xm2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID about 11, 160 uA, minimum L for low input capacitance
+xm1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID 12, 160 uA, minimum L for low input capacitance
+xm2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=164.8 ps=164.8 $ gm/ID 12, 160 uA, minimum L for low input capacitance
 
 * Folding sinks
-xm5 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=16 ad=34.8 as=34.8 pd=244.8 ps=244.8 $ 340 uA, above the 320 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
-xm6 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=16 ad=34.8 as=34.8 pd=244.8 ps=244.8 $ 340 uA, above the 320 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
+xm5 fold1 vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=16 ad=34.8 as=34.8 pd=244.8 ps=244.8 $ about 360 uA, above the 320 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
+xm6 fold2 vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=16 ad=34.8 as=34.8 pd=244.8 ps=244.8 $ about 360 uA, above the 320 uA tail, so no cascode turns off while the OTA slews; L 2 for drain resistance
 
 * NMOS cascodes
-xm7 outn vcn1 fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 180 uA, 20 uA at full slew, L 0.5 keeps the fold pole high
-xm8 outp vcn2 fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 180 uA, 20 uA at full slew, L 0.5 keeps the fold pole high
+xm7 outn vcn1 fold1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ about 200 uA, about 40 uA at full slew, L 0.5 keeps the fold pole high
+xm8 outp vcn2 fold2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ about 200 uA, about 40 uA at full slew, L 0.5 keeps the fold pole high
 
 * PMOS cascodes
-xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ 180 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
-xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ 180 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
+xm9 outn vcp up1 up1 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ about 200 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
+xm10 outp vcp up2 up2 sky130_fd_pr__pfet_01v8_lvt w=260 l=1 nf=12 ad=37.7 as=37.7 pd=263.8 ps=263.8 $ about 200 uA; L 1, because at L 2 the gate capacitance put a pole in the CMFB path and its phase margin fell to 53 deg at slow; lvt so that vcp stays above 0.4 V at ss
 
 * Top current sources
 xm11 up1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=424 l=4 nf=16 ad=61.48 as=61.48 pd=432.6 ps=432.6 $ fixed 125 uA, L 4 for drain resistance

@@ -8,7 +8,7 @@ Crossed corners
 
 Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
 
-Runs: ``make crossed`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0`` at the eight crossings), with the OTA whose sinks carry more than its tail current and the process codes of ``doc/trim.rst``.
+Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -23,59 +23,59 @@ Runs: ``make crossed`` on 2026-12-21 (``signoff sim benches/corners.toml switche
      - ss, 1.62 V, -40 C, passives low
      - ff, 1.98 V, 85 C, passives high
    * - OTA DC gain, dB (at least 70)
-     - 81.1
-     - 64.2
-     - 75.4
-     - 74.7
-     - 71.8
-     - 70.4
-     - 74.7
-     - 65.3
+     - 79.7
+     - 61.9
+     - 73.6
+     - 73.1
+     - 70.1
+     - 68.9
+     - 72.0
+     - 63.8
    * - PM at beta 1/2, deg (at least 60)
-     - 88.4
-     - 82.4
-     - 87.6
-     - 85.6
-     - 84.9
-     - 83.2
-     - 80.1
+     - 87.3
+     - 81.4
      - 86.4
+     - 84.7
+     - 83.9
+     - 82.9
+     - 78.4
+     - 85.9
    * - PM at beta 1, deg (at least 45)
-     - 78.5
-     - 74.7
-     - 77.3
-     - 77.6
-     - 74.9
-     - 76.7
-     - 68.5
-     - 82.3
+     - 77.0
+     - 73.8
+     - 75.5
+     - 76.4
+     - 73.5
+     - 76.6
+     - 66.7
+     - 81.9
    * - CMFB PM, deg (at least 45)
-     - 68.7
-     - 70.7
-     - 69.5
-     - 72.1
-     - 63.0
-     - 65.8
-     - 64.7
-     - 69.8
+     - 65.7
+     - 67.8
+     - 66.8
+     - 68.9
+     - 59.8
+     - 62.9
+     - 62.3
+     - 66.0
    * - crossover at beta 1/2, MHz (at least 60)
-     - 99
-     - 75
-     - 102
-     - 78
-     - 100
-     - 68
-     - 117
-     - 62
+     - 110
+     - 80
+     - 114
+     - 86
+     - 110
+     - 72
+     - 128
+     - 67
    * - OTA headroom, mV (at least 100)
      - 189
      - 87
      - 139
-     - 127
+     - 126
      - 152
-     - 57
-     - 97
-     - 65
+     - 61
+     - 90
+     - 69
    * - flash threshold error, mV (at most 10)
      - 0.46
      - 0.36
@@ -167,73 +167,82 @@ Runs: ``make crossed`` on 2026-12-21 (``signoff sim benches/corners.toml switche
      - 3.92
      - 4.10
    * - stage record residue error, mV (at most 1.0)
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 0.19
+     - 0.32
+     - 0.24
+     - 0.26
+     - 0.27
+     - 0.37
+     - 0.30
+     - 0.36
    * - stage record hold error, mV
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 0.14
+     - 0.40
+     - 0.21
+     - 0.16
+     - 0.23
+     - 0.54
+     - 0.30
+     - 0.27
    * - stage record decisions right
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
    * - stage record CM at the strobe, mV (at most 15)
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 3.1
+     - 4.4
+     - 2.2
+     - 7.3
+     - 3.3
+     - 8.5
+     - 3.4
+     - 6.8
    * - stage record CM at the residue instant, mV (at most 10)
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 4.2
+     - 3.1
+     - 5.3
+     - 2.9
+     - 4.9
+     - 2.8
+     - 5.2
+     - 2.5
+   * - stage record passes the trim rules
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
    * - trim code
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
+     - 3
+     - 4
+     - 4
+     - 4
+     - 3
+     - 3
+     - 3
+     - 4
 
 What fails at the crossed corners:
 
-- The OTA gain at the edge of the swing is 64.2 dB at ff, 1.62 V, 85 C and 65.3 dB at ff, 1.98 V, 85 C with the passives high, against 70 dB.
-- The least VDS margin in the OTA is 56.8 mV at fs, 1.98 V, 85 C, 64.6 mV at ff, 1.98 V, 85 C with the passives high, 86.9 mV at ff, 1.62 V, 85 C and 97.0 mV at ss with the passives low, against the 100 mV that the project row holds at the sign-off corners. The plan sets the margin at the slow corner, where it is met.
+- The OTA gain at the edge of the swing is 61.9 dB at ff, 1.62 V, 85 C, 68.9 dB at fs, 1.98 V, 85 C and 63.8 dB at ff, 1.98 V, 85 C with the passives high, against 70 dB. The first two are also supply and temperature ends (below); the attempts at the gain there are in the note on the OTA gain at the hot, low-supply end.
+- The least VDS margin in the OTA is 87 mV at ff, 1.62 V, 85 C, 61 mV at fs, 1.98 V, 85 C, 90 mV at ss with the passives low and 69 mV at ff with the passives high, against the 100 mV that the project row holds at the sign-off corners. The plan sets the margin at the slow corner, where it is met.
 
-Every other figure meets its limit; the stage record passes at every crossing, and at ss with the passives low the common mode at the strobe, 81 mV with the earlier OTA, is 4.7 mV. These cases stand in ``signoff/pending`` and have not been mended yet.
+Every other figure meets its limit, and the stage record passes at every crossing (residue error at most 0.37 mV, common mode at most 8.5 mV off VCM at the strobe and 5.3 mV at the residue instant). The flash, comparator, switch and phase-generator figures are those of the earlier run with the OTA of a 13:1 tail, to the digit, because none of those benches contains the OTA. The misses stand in ``signoff/pending``.
 
 Supply and temperature ends
 ---------------------------
 
-The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The runs judged the hold to 2 mV with the offset included, the rule of the search at the time; their stored transients, and those of the crossed corners, were judged again under the present rule with the same verdicts, the hold's settling within 0.03 mV of the hold error. The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
+The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
 
-Runs: ``make ends`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0``, then ``ota_loop`` at the five processes alone, which was run as its own command because the target then stopped after the first call; the target now runs both).
+Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
 
 Each cell gives the hold error, the residue error and the common mode at the strobe in mV, the decisions, the OTA crossover at beta 1/2 and the OTA gain at the edge of the swing.
 
@@ -246,37 +255,38 @@ Each cell gives the hold error, the residue error and the common mode at the str
      - 1.98 V, -40 C
      - 1.98 V, 85 C
    * - tt, 3
-     - 0.27 / 0.24 / 2.9, right, 103 MHz, 74.1 dB
-     - 0.70 / 0.45 / 5.4, right, 75 MHz, 63.1 dB
-     - 0.17 / 0.21 / 3.9, right, 102 MHz, 81.0 dB
-     - 0.27 / 0.31 / 9.7, right, 76 MHz, 74.0 dB
+     - 0.22 / 0.23 / 2.8, right, 114 MHz, 72.3 dB
+     - 0.52 / 0.35 / 5.4, right, 82 MHz, 61.1 dB
+     - 0.14 / 0.20 / 3.8, right, 112 MHz, 79.7 dB
+     - 0.22 / 0.26 / 8.1, right, 82 MHz, 72.3 dB
    * - ss, 3
-     - 0.57 / 0.56 / 2.9, right, 102 MHz, 73.4 dB
-     - 1.45 / 1.17 / 8.6, right, 75 MHz, 61.9 dB, fail
-     - 0.18 / 0.21 / 3.2, right, 99 MHz, 81.1 dB
-     - 0.72 / 0.55 / 9.7, right, 76 MHz, 72.9 dB
+     - 0.40 / 0.44 / 2.2, right, 113 MHz, 71.8 dB
+     - 1.03 / 0.83 / 6.7, right, 82 MHz, 60.1 dB
+     - 0.14 / 0.19 / 3.1, right, 110 MHz, 79.7 dB
+     - 0.48 / 0.38 / 7.3, right, 82 MHz, 71.2 dB
    * - ff, 4
-     - 0.23 / 0.26 / 3.3, right, 103 MHz, 74.4 dB
-     - 0.42 / 0.39 / 4.4, right, 75 MHz, 64.2 dB
-     - 0.17 / 0.24 / 3.6, right, 104 MHz, 80.5 dB
-     - 0.25 / 0.32 / 9.2, right, 76 MHz, 74.0 dB
-   * - sf, 3
-     - 0.28 / 0.23 / 2.9, right, 102 MHz, 75.4 dB
-     - 0.49 / 0.31 / 4.9, right, 77 MHz, 65.0 dB
-     - 0.15 / 0.21 / 3.8, right, 103 MHz, 81.2 dB
-     - 0.18 / 0.25 / 9.0, right, 78 MHz, 74.7 dB
+     - 0.22 / 0.25 / 2.5, right, 113 MHz, 72.4 dB
+     - 0.40 / 0.32 / 4.4, right, 80 MHz, 61.9 dB
+     - 0.15 / 0.23 / 3.7, right, 114 MHz, 79.0 dB
+     - 0.23 / 0.28 / 7.8, right, 82 MHz, 72.3 dB
+   * - sf, 4
+     - 0.21 / 0.24 / 2.2, right, 114 MHz, 73.6 dB
+     - 0.33 / 0.36 / 4.8, right, 84 MHz, 63.0 dB
+     - 0.14 / 0.20 / 3.2, right, 115 MHz, 79.8 dB
+     - 0.16 / 0.26 / 7.3, right, 86 MHz, 73.1 dB
    * - fs, 3
-     - 0.31 / 0.33 / 3.2, right, 100 MHz, 71.8 dB
-     - 1.34 / 0.97 / 7.8, right, 68 MHz, 60.1 dB
-     - 0.21 / 0.22 / 3.9, right, 98 MHz, 80.5 dB
-     - 0.85 / 0.58 / 11.8, right, 68 MHz, 70.4 dB
+     - 0.23 / 0.27 / 3.3, right, 110 MHz, 70.1 dB
+     - 0.91 / 0.63 / 5.6, right, 73 MHz, 58.1 dB
+     - 0.16 / 0.21 / 3.5, right, 107 MHz, 79.1 dB
+     - 0.54 / 0.37 / 8.5, right, 72 MHz, 68.9 dB
 
-At 27 C and 1.8 V the crossover at beta 1/2 is 84, 83, 85, 86 and 81 MHz at tt, ss, ff, sf and fs, against 60 MHz, and the gain 76.3, 76.1, 76.0, 76.9 and 75.0 dB.
+At 27 C and 1.8 V the crossover at beta 1/2 is 92, 91, 93, 95 and 87 MHz at tt, ss, ff, sf and fs, against 60 MHz, and the gain at the swing edge 74.7, 74.5, 74.2, 75.2 and 73.4 dB.
+
+Every process keeps its code at every end: the stage record passes everywhere, with at most 0.83 mV of residue error (ss, 1.62 V, 85 C, where the OTA of a 13:1 tail read 1.17 mV and left no code, see the note on the trim window at the hot, low-supply end).
 
 What fails at the ends:
 
-- ss at 1.62 V, 85 C: the residue error is 1.17 mV at code 3, so the ss code leaves its window there. fs at the same end reads 0.97 mV, inside the limit by 0.03 mV. With the earlier OTA the fs code failed there (1.46 mV at code 3).
-- The OTA gain at the edge of the swing falls below 70 dB at 1.62 V, 85 C at every process: 63.1 dB (tt), 61.9 dB (ss), 64.2 dB (ff), 65.0 dB (sf) and 60.1 dB (fs).
-- The least OTA VDS margin is 86.9 mV at ff and 75.2 mV at fs at 1.62 V, 85 C, and 56.8 mV at fs, 1.98 V, 85 C.
+- The OTA gain at the edge of the swing falls below 70 dB at 1.62 V, 85 C at every process: 61.1 dB (tt), 60.1 dB (ss), 61.9 dB (ff), 63.0 dB (sf) and 58.1 dB (fs), and at fs, 1.98 V, 85 C (68.9 dB). The three attempts at it are in the note on the OTA gain at the hot, low-supply end; none reached 70 dB.
+- The least OTA VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C, and 60.8 mV at fs, 1.98 V, 85 C, against the 100 mV that the project row holds at the sign-off corners.
 
-The crossover meets 60 MHz at every end (68 MHz at least, fs at 85 C). These cases stand in ``signoff/pending`` and have not been mended yet.
+The crossover meets 60 MHz at every end (72 MHz at least, fs at 85 C). These cases stand in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Simulation time
 ===============
 
-Each ngspice run is one single-threaded process. The times below are the wall time of each run (from the writing of its deck to its last output) in the sign-off run inside ``.ci/run`` in a clean clone of commit 9ab4cac on 2026-12-21, on the 8-core build machine with nothing else running. Mismatch and sample benches give the mean over their runs. The OTA is extracted from its layout in every stage bench.
+Each ngspice run is one single-threaded process. The times below are the wall time of each run (from the writing of its deck to its last output) in the sign-off run inside ``.ci/run`` in a clean clone of commit 6816a43 on 2026-12-21, on the 8-core build machine with nothing else running. Mismatch and sample benches give the mean over their runs. The OTA is extracted from its layout in every stage bench.
 
 .. list-table::
    :header-rows: 1
@@ -10,30 +10,30 @@ Each ngspice run is one single-threaded process. The times below are the wall ti
      - typical
      - slow
      - fast
-   * - ramp, 67 conversions
-     - 1004 s
-     - 1033 s
-     - 954 s
+   * - ramp, 68 conversions
+     - 1258 s
+     - 1285 s
+     - 1217 s
    * - sine, 67 conversions
-     - 1097 s
-     - 1107 s
-     - 1068 s
+     - 1287 s
+     - 1396 s
+     - 1275 s
    * - startup, 16 conversions
-     - 285 s
-     - 283 s
-     - 274 s
+     - 347 s
+     - 356 s
+     - 315 s
    * - flash
-     - 66 s
-     - 69 s
-     - 64 s
+     - 75 s
+     - 72 s
+     - 73 s
    * - comparator, a sample (mean of 30)
-     - 20 s
-     - 21 s
-     - 18 s
+     - 22 s
+     - 19 s
+     - 17 s
    * - phase_gen
-     - 39 s
-     - 37 s
-     - 35 s
+     - 41 s
+     - 41 s
+     - 38 s
    * - ota_loop, a run (mean)
      - 5 s
      - 8 s
@@ -44,9 +44,9 @@ Each ngspice run is one single-threaded process. The times below are the wall ti
      -
    * - mismatch, 9 conversions a sample (mean of 40 at 0 C and 40 at -40 C)
      -
-     - 128 s
+     - 158 s
      -
 
-The whole ``.ci/run`` took 2866 s (47.8 minutes) of wall time against the 30 minutes of the plan, and a 67-conversion stage transient about 1000 s against the 5 CPU-minutes that the plan gives a 64-conversion one. Both stand in ``signoff/pending`` (``cpu_budget``), with the attempts in the note on the simulation time with the extracted OTA. The 80 mismatch samples of the 9-conversion record, each die at its own code, make up the largest share after the six 67-conversion transients.
+The whole ``.ci/run`` took 3593 s (59.9 minutes) of wall time against the 30 minutes of the plan, and a 68-conversion stage transient about 1250 s against the 5 CPU-minutes that the plan gives a 64-conversion one. Each long transient took 17 to 28 % longer than in the run of commit 9ab4cac (1004 s for the ramp at typical then, 47.8 minutes for the whole run); between the two runs the extracted OTA gained four tail and four sink fingers and the ramp a fourth warm-up conversion, and what each of them costs was not measured. Both stand in ``signoff/pending`` (``cpu_budget``), with the attempts in the note on the simulation time with the extracted OTA. The 80 mismatch samples of the 9-conversion record, each die at its own code, make up the largest share after the six long transients.
 
-Outside CI: the trim search at the five processes (``make trim-processes``) took 28.6 minutes of wall time and 83 CPU-minutes on a machine shared with the first part of the mismatch-die search, about 2 minutes of CPU a code; the 40-die search is described in ``doc/trim.rst``.
+Outside CI: the trim search at the five processes (``make trim-processes``) took 27.4 minutes of wall time and 101 CPU-minutes, and the 40-die search (``make trim-seeds``) 117 minutes and 756 CPU-minutes, the two sharing the machine with each other and with ``make ends`` and ``make crossed``; about 2.4 minutes of CPU a code.

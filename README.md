@@ -18,37 +18,37 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit 9ab4cac on 2026-12-21 (47.8 minutes of wall time, exit 2). That run ended SIGNOFF FAIL for the stage on one row, the common mode at the residue instant over the ramp at slow (10.45 mV against 10 mV), which was not yet in `signoff/pending`; it is listed there now, in the following commit, which changes only that list and documents and was not run through `.ci/run` again. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die.
+Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit 6816a43 on 2026-12-21 (59.9 minutes of wall time, exit 0): SIGNOFF OPEN for the stage, whose only failing row, the model's agreement, stands in `signoff/pending`, and SIGNOFF PASS for the OTA. The commit after it changes only this page, `doc/cpu.rst` and the pending list's reasons, and was not run through `.ci/run` again. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| Residue error, ramp | ≤ 1.0 mV | 0.31 mV | 0.67 mV | 0.41 mV | schematic, OTA extracted |
+| Residue error, ramp | ≤ 1.0 mV | 0.28 mV | 0.50 mV | 0.35 mV | schematic, OTA extracted |
 | Decision error, ramp | ≤ 60 mV | 5 mV | 5 mV | 5 mV | schematic, OTA extracted |
-| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.26 mV | 0.58 mV | 0.32 mV | schematic, OTA extracted |
-| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 93.6 dB | 75.2 dB | 99.1 dB | schematic, OTA extracted |
+| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.24 mV | 0.47 mV | 0.28 mV | schematic, OTA extracted |
+| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 98.6 dB | 78.9 dB | 102.0 dB | schematic, OTA extracted |
 | Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
 | The same at -40 C (stretch) | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
 | Mismatch samples deciding right at ±0.185 and ±0.065 V, 0 C | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
-| Sigma of the common mode at the strobe under mismatch, 0 C | ≤ 5 mV |  | 2.86 mV |  | schematic, OTA extracted |
-| OTA DC gain at the swing edge | ≥ 70 dB | 76.3 dB | 73.4 dB | 74.0 dB | extracted |
-| Phase margin at β ½ | ≥ 60° | 86.0° | 86.2° | 82.6° | extracted |
-| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 77.0° | 74.9° | 76.2° | extracted |
-| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 76.9° | 74.9° | 75.8° | extracted |
-| CMFB phase margin | ≥ 45° | 69.5° | 63.0° | 71.3° | extracted |
-| Loop crossover at β ½ | ≥ 60 MHz | 84 MHz | 102 MHz | 76 MHz | extracted |
-| Least OTA VDS margin | ≥ 100 mV | 137 mV | 165 mV | 103 mV | extracted |
-| OTA output common-mode offset sigma, 20 samples | ≤ 5 mV |  | 3.35 mV |  | extracted |
-| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 8.0 and 7.5 mV | 6.2 and 6.3 mV | 8.9 and 8.4 mV | schematic, OTA extracted |
-| Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 9.1 and 4.9 mV | **10.5 mV, not met**, and 6.5 mV | 3.9 and 4.1 mV | schematic, OTA extracted |
+| Sigma of the common mode at the strobe under mismatch, 0 C | ≤ 5 mV |  | 2.76 mV |  | schematic, OTA extracted |
+| OTA DC gain at the swing edge | ≥ 70 dB | 74.7 dB | 71.8 dB | 72.3 dB | extracted |
+| Phase margin at β ½ | ≥ 60° | 85.0° | 84.9° | 81.6° | extracted |
+| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 75.8° | 73.3° | 75.5° | extracted |
+| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 75.7° | 73.3° | 75.1° | extracted |
+| CMFB phase margin | ≥ 45° | 66.4° | 59.9° | 68.1° | extracted |
+| Loop crossover at β ½ | ≥ 60 MHz | 92 MHz | 113 MHz | 82 MHz | extracted |
+| Least OTA VDS margin | ≥ 100 mV | 136 mV | 164 mV | 102 mV | extracted |
+| OTA output common-mode offset sigma, 20 samples | ≤ 5 mV |  | 2.78 mV |  | extracted |
+| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.3 and 5.9 mV | 4.2 and 4.1 mV | 7.4 and 7.0 mV | schematic, OTA extracted |
+| Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 4.7 and 2.8 mV | 6.1 and 4.3 mV | 2.8 and 2.8 mV | schematic, OTA extracted |
 | Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
 | Comparator offset sigma behind the threshold capacitors, 30 samples | ≤ 6 mV | 3.28 mV | 3.20 mV | 3.27 mV | schematic |
 | Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.04 % |  |  | schematic |
-| Power while converting | ≤ 3.0 mW | 1.68 mW |  |  | schematic, OTA extracted |
+| Power while converting | ≤ 3.0 mW | 1.85 mW |  |  | schematic, OTA extracted |
 | OTA layout | DRC clean, LVS match | passed in KLayout, Magic and Netgen | | | extracted |
 | Model agreement | ≤ 0.3 mV | not built | | | model |
 | Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
 
-The configuration of the OTA alone ends SIGNOFF PASS. Among the stage's rows only the model rows, which come with the real-number model, and the common mode at the residue instant over the ramp at slow stand in `signoff/pending`; every other row is met at the three corners and under mismatch, each die at its own code. Also pending, outside the rows: the model, the datasheet, the noise estimate and the two planted faults that come with them; the simulation-time budget (a 66-conversion transient with the extracted OTA costs about four times its 5 CPU-minutes); and the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, and the ss code's residue at 1.62 V, 85 C. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
+The configuration of the OTA alone ends SIGNOFF PASS. Among the stage's rows only the model rows, which come with the real-number model, stand in `signoff/pending`; every other row is met at the three corners and under mismatch (80 of 80 samples within 2 mV and deciding right at 0 C and -40 C), each die at its own code. Also pending, outside the rows: the model, the datasheet, the noise estimate and the two planted faults that come with them; the simulation-time budget (a 68-conversion transient with the extracted OTA costs about four times its 5 CPU-minutes, and the whole `.ci/run` about twice its 30 minutes); and the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain. The stage record meets every limit at every supply and temperature end and every crossed corner. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
 
 ![OTA layout](doc/ota_layout.png)
 

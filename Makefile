@@ -5,7 +5,7 @@ CORNERS := benches/corners.toml
 CORNER ?= typical
 SIGNOFF := signoff
 PYTHON ?= python3
-# Parallel runs of the corner targets (make ends JOBS=3)
+# Parallel runs of the corner targets and of the die search (make ends JOBS=3)
 JOBS ?= 8
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -52,7 +52,7 @@ trim-processes: stimuli layout
 	$(PYTHON) scripts/trim_codes.py spice
 
 trim-seeds: stimuli layout
-	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 -j 8 --out build/trim/seeds
+	$(SIGNOFF) sim $(CORNERS) trim --corner ss27 --samples 40 -j $(JOBS) --out build/trim/seeds
 	$(PYTHON) scripts/trim_codes.py record build/trim/seeds/spec/trim/*/
 
 # Judge the stored searches again with the present rules of benhold/trim.py, without simulating,

@@ -233,6 +233,20 @@ set ugf_half_mhz = "$&ugf_half_mhz"
 set pm_half_deg = "$&pm_half_deg"
 set gain_half_db = "$&gain_half_db"
 
+* Feedback factor, loop gain over OTA gain at 1 MHz
+* There the bench resistors no longer count and the OTA's own pole is well below.
+let gain_db = db(gain)
+meas ac loop_half_1mhz find loop_db at=1e6
+meas ac gain_half_1mhz find gain_db at=1e6
+let beta_half = exp((loop_half_1mhz - gain_half_1mhz) / 20 * ln(10))
+set beta_half = "$&beta_half"
+
+* Static transfer in the amplify state, for the model
+dc vtarget -0.5 0.5 0.05
+let vout_dc = v(outp) - v(outn)
+let vid_dc = v(inp) - v(inn)
+wrdata transfer.txt vout_dc vid_dc
+
 * Common-mode loop, amplify state
 alter @icmv[acmag] = $gcm
 ac dec 20 10 10g
@@ -286,6 +300,11 @@ let gain_unity_db = db(gain[0])
 set ugf_unity_mhz = "$&ugf_unity_mhz"
 set pm_unity_deg = "$&pm_unity_deg"
 set gain_unity_db = "$&gain_unity_db"
+let gain_db = db(gain)
+meas ac loop_unity_1mhz find loop_db at=1e6
+meas ac gain_unity_1mhz find gain_db at=1e6
+let beta_unity = exp((loop_unity_1mhz - gain_unity_1mhz) / 20 * ln(10))
+set beta_unity = "$&beta_unity"
 
 * Common-mode loop, hold state
 alter @icmv[acmag] = $gcm
@@ -397,5 +416,7 @@ echo pm_unity_deg = $pm_unity_deg
 echo ugf_half_mhz = $ugf_half_mhz
 echo ugf_unity_mhz = $ugf_unity_mhz
 echo headroom_mv = $headroom_mv
+echo beta_half = $beta_half
+echo beta_unity = $beta_unity
 echo power_mw = $power_mw
 .endc

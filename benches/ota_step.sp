@@ -109,5 +109,11 @@ let step_mv = (final - start) * 1e3
 let settle_30ns_mv = abs(at30 - final) * 1e3
 let settle_20ns_mv = abs(at20 - final) * 1e3
 print step_mv settle_20ns_mv settle_30ns_mv
+
+* Slew rate, the steepest output edge once the step's feedthrough has passed
+let slope = abs(deriv(vout))
+meas tran slope_max max slope from=10.5n to=30n
+let slew_v_per_ns = slope_max * 1e-9
+print slew_v_per_ns
 .endc
 .end

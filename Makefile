@@ -12,7 +12,7 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables layout ramp sine bench trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
+.PHONY: all stimuli tables layout ramp sine bench model model-spectra trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
 
 all: stimuli
 
@@ -41,6 +41,18 @@ sine: stimuli layout trim/codes.spice
 # One bench at one corner: make bench BENCH=ota_loop CORNER=slow
 bench: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Real-number model against the transistors at one corner: make model CORNER=slow
+model: stimuli layout trim/codes.spice
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# The model's SNDR, SFDR, DNL and INL at 12, 29.5 and 70 MHz at the three corners, each on the
+# parameters that its model bench took from the block benches
+model-spectra: stimuli layout trim/codes.spice
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast -j 3 --out build/model-spectra
+	$(PYTHON) -m benhold.model_spectra build/model-spectra/spec/model/typical build/model-spectra/spec/model/slow \
+	    build/model-spectra/spec/model/fast | tee build/model-spectra.log
 
 # Trim search at the five processes (27 C, 1.8 V) and at the 40 mismatch seeds of ss,
 # recorded in trim/codes.csv and trim/codes.spice

@@ -101,6 +101,7 @@ set noaskquit
 * Step and settle
 tran 10p 200n 0 20p
 let vout = v(outp) - v(outn)
+wrdata step.txt vout
 meas tran start find vout at=9.9n
 meas tran final find vout at=200n
 meas tran at30 find vout at=40n

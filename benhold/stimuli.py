@@ -43,6 +43,15 @@ def trim_levels():
     return np.array([sign * point for point in points for sign in (1, -1)])
 
 
+def model_levels():
+    """Record that the model and the transistors both convert: the residue's whole range in both signs.
+
+    The levels near the thresholds keep 10 mV from them, so that both decide alike.
+    """
+    points = [0.49, 0.30, 0.135, 0.115, 0.065]
+    return np.array([0.0] + [sign * point for point in points for sign in (1, -1)])
+
+
 def sampling_time(index):
     """Nominal falling edge of CLK for conversion `index` (p1e falls about 1.5 ns earlier)."""
     return CLOCK_DELAY + 0.5 * PERIOD + index * PERIOD

@@ -43,5 +43,6 @@ if __name__ == "__main__":
     os.makedirs(FOLDER, exist_ok=True)
     staircase("ramp", stimuli.ramp_levels(), warmup=stimuli.RAMP_WARMUP)
     staircase("trim", stimuli.trim_levels())
+    staircase("model", stimuli.model_levels())
     staircase("startup", stimuli.trim_levels(), warmup=stimuli.STARTUP_SETTLE)
     sine()

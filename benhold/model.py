@@ -98,7 +98,10 @@ def transfer_fit(path):
 
 
 def settling_tail(path, step=10e-9, window=(15e-9, 30e-9)):
-    """Share of a step and time constant of the slow settling, fitted over a window after the step."""
+    """Share of a step and time constant of the slow settling, fitted over a window after the step.
+
+    The window covers the 24 to 27 ns between the dac edge and the read instant at every corner.
+    """
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 100 or data.shape[1] < 2:
         raise measure.MeasureError(f"{path}: too few points of the step")
@@ -108,8 +111,14 @@ def settling_tail(path, step=10e-9, window=(15e-9, 30e-9)):
     start, final = np.interp(0.99 * step, time, vout), vout[-1]
     after = np.linspace(window[0], window[1], 16)
     share = (np.interp(step + after, time, vout) - final) / (start - final)
-    if np.any(share <= 0) or abs(start - final) < 0.1:
-        raise measure.MeasureError(f"{path}: no monotonic settling tail to fit")
+    if abs(start - final) < 0.1:
+        raise measure.MeasureError(f"{path}: the step is too small to fit")
+
+    # A step that rings through its final value inside the window has no exponential tail to fit.
+    # The model then takes none, which is closer at the read instant than a fit through the ringing.
+    if np.any(share <= 0):
+        print("model: the step bench rings inside the settling window; no slow tail is fitted", flush=True)
+        return 0.0, window[0]
     slope, intercept = np.polyfit(after, np.log(share), 1)
     if slope >= 0:
         raise measure.MeasureError(f"{path}: the settling tail does not decay")

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -75,8 +76,10 @@ def main(argv):
     if len(argv) < 2:
         print("usage: python3 -m benhold.model_spectra RUN_FOLDER [RUN_FOLDER ...]", file=sys.stderr)
         return 2
-    for folder in argv[1:]:
-        rows, static = characterise(folder)
+    # One corner a thread, each running its own simulator process
+    with ThreadPoolExecutor(max_workers=len(argv) - 1) as pool:
+        results = list(pool.map(characterise, argv[1:]))
+    for folder, (rows, static) in zip(argv[1:], results):
         corner = os.path.basename(os.path.normpath(folder))
         for row in rows:
             print(f"{corner} {row['frequency_mhz']:.5f} MHz: SNDR {row['sndr_db']:.2f} dB, "

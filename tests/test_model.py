@@ -135,6 +135,9 @@ def test_settling_tail_of_a_known_step(tmp_path):
 
     ringing = np.where(time < 10e-9, 0.0, -0.5 + 0.2 * np.exp(-after / 3.5e-9) * np.cos(after / 2e-9))
     np.savetxt(path, np.column_stack([time, ringing]))
+    assert model.settling_tail(str(path))[0] == 0.0
+    flat = np.where(time < 10e-9, 0.0, 0.01)
+    np.savetxt(path, np.column_stack([time, flat]))
     with pytest.raises(MeasureError):
         model.settling_tail(str(path))
     np.savetxt(path, np.column_stack([time, vout])[:50])

@@ -12,9 +12,13 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables layout ramp sine bench model model-spectra trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
+.PHONY: all install stimuli tables layout ramp sine bench model model-spectra trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
 
 all: stimuli
+
+# Python packages that the scripts import
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Generated sources
 stimuli:
@@ -25,7 +29,7 @@ tables:
 	$(PYTHON) scripts/delay_table.py
 
 # OTA layout in build/gds/ota.gds, its devices drawn by Magic in build/ota_devices
-layout:
+layout: install
 	$(PYTHON) scripts/ota_layout.py
 
 trim/codes.spice: trim/codes.csv scripts/trim_codes.py
@@ -98,7 +102,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Everything that continuous integration runs after its installs
-check:
+check: install
 	$(PYTHON) scripts/stimuli.py
 	$(PYTHON) scripts/ota_layout.py
 	$(PYTHON) scripts/trim_codes.py spice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was read against the specification and its limits by reviewers who had 
      - A single-pole model settles differently from the two-pole loop by 0.35 mV and leaves out injection and reference terms.
      - medium
      - The model carries the second pole and the injection and reference terms from block benches.
-     - ``model`` bench and the model_agreement row, pending until the model is built.
+     - ``model`` bench at the three corners, rows ``model_agreement`` and ``model_conversion_difference`` (the largest per-conversion difference of the two residue errors, at most 0.3 mV). The model's amplify loop adds a slow tail fitted to the ``ota_step`` bench, because two poles alone missed by 0.26 mV at slow (see the note on the model's settling after a large step).
    * - 8
      - The next stage sampled on a buffered P2 that falls after the feedback opens, so OUT was open-loop when sampled.
      - medium
@@ -112,3 +112,8 @@ The plan was read against the specification and its limits by reviewers who had 
      - high
      - The hold delay is timed from the CLK high time by a ratio of MIM capacitors, from about 7 to 35 ns at every process, supply and temperature. With the OTA's sinks above its tail current the hold settles to 15 mV even at 7 ns, so the search judges the hold to 2 mV, and both ends of each window fall inside the range.
      - ``make trim`` prints each window against the range rules; ``make ends`` at the supply and temperature ends; ``sfdr_hold`` at fast on the ff code.
+   * - R4-1
+     - The clean-clone continuous-integration run of the corner build took 3787 s of wall time and 25,063 CPU-s against the 30 minutes that the specification aims at, and a 2-core machine could not finish it inside CI's 120 minutes. Half of it is the 80 mismatch samples.
+     - medium
+     - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
+     - Not built yet. ``.ci/run`` prints its wall time; the budget stands in ``signoff/pending`` (``cpu_budget``) with the measured figure.

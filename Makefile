@@ -12,7 +12,7 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all stimuli tables layout ramp sine bench trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
+.PHONY: all stimuli tables layout ramp sine bench plots trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
 
 all: stimuli
 
@@ -41,6 +41,21 @@ sine: stimuli layout trim/codes.spice
 # One bench at one corner: make bench BENCH=ota_loop CORNER=slow
 bench: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Datasheet plots in doc/: the stage at typical, the phase generator and the OTA loop at three corners
+PLOTS := build/plots
+
+# The runs go through the corners file for its tripled time-out, because the ramp and the sine passed
+# the 30-minute time-out of the sign-off configuration on a loaded machine.
+plots: stimuli layout trim/codes.spice
+	$(SIGNOFF) sim $(CORNERS) ramp sine --corner typical --samples 0 -j $(JOBS) --out $(PLOTS)/stage
+	$(SIGNOFF) sim $(CORNERS) phase_gen ota_loop --corner typical,slow,fast --samples 0 -j $(JOBS) \
+	    --out $(PLOTS)/blocks
+	$(PYTHON) scripts/datasheet_plots.py --out doc \
+	    --ramp $(PLOTS)/stage/spec/ramp/typical \
+	    --sine $(PLOTS)/stage/spec/sine/typical \
+	    --phase-gen $(PLOTS)/blocks/spec/phase_gen/*/ \
+	    --ota-loop $(PLOTS)/blocks/spec/ota_loop/*/
 
 # Trim search at the five processes (27 C, 1.8 V) and at the 40 mismatch seeds of ss,
 # recorded in trim/codes.csv and trim/codes.spice

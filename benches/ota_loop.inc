@@ -223,6 +223,7 @@ let ti = (1 - ir) / ir
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata loop_half.txt loop_db loop_deg
 meas ac ugf_half when loop_db=0 fall=1
 meas ac phase_half find loop_deg at=ugf_half
 let ugf_half_mhz = ugf_half / 1e6

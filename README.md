@@ -71,7 +71,7 @@ The decision latches are preset to D = 0 while sampling. A comparator that decid
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest and gdstk (installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk, Matplotlib and Pillow (installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Use
 
@@ -101,6 +101,12 @@ Judge the stored searches again after a change to the rules in `benhold/trim.py`
 
     make trim-judge
 
+The datasheet plots in `doc/` (residue transfer and held-output spectrum at typical, hold delay and OTA loop gain at the three corners), from fresh runs in `build/plots/` (about 40 minutes on two cores, nearly all of it the ramp and the sine):
+
+    make plots JOBS=2
+
+`scripts/datasheet_plots.py` also takes any other run folder of `signoff sim`, and `--model` draws the spectrum of the model's codes from its `model_sine_codes.txt`.
+
 Each process at its recorded code at the supply and temperature ends, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
 
     make ends
@@ -113,9 +119,9 @@ Each process at its recorded code at the supply and temperature ends, and each b
 | `ip/` | one SPICE subcircuit a block: bootstrap_switch, cap_array, mdac, ota, bias, comparator, flash, phase_gen, gates, stage |
 | `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/`, and the corners run outside sign-off |
 | `benhold/` | measurement code, trim search and mismatch command |
-| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script |
+| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script, the datasheet plots |
 | `tables/` | generated gm/ID and delay tables |
 | `trim/` | recorded trim codes and the generated deck include |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, block figures, trim windows, corner tables, CPU times, the layout picture and design failure notes |
+| `doc/` | design review, block figures, trim windows, corner tables, CPU times, the layout picture, the generated datasheet plots and design failure notes |
 | `tests/` | pytest tests of the measurement and trim code, and the planted faults in `tests/faults/` |

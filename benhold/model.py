@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -284,13 +283,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, _ = recorded_code(os.environ["SIGNOFF_PROCESS"], "", os.path.join(root, "trim", "codes.csv"))
 
-    # Transistor record beside the block benches
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        record = pool.submit(transistor_record, folder, root, code, vdd)
-        blocks = {}
-        for bench in BLOCKS:
-            blocks[bench] = run_block(folder, root, bench, code)
-        transistors = record.result()
+    # Block benches, then the transistor record, one simulator at a time
+    blocks = {bench: run_block(folder, root, bench, code) for bench in BLOCKS}
+    transistors = transistor_record(folder, root, code, vdd)
 
     # Model parameters of this corner
     values = parameters(blocks, folder)

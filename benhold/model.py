@@ -108,10 +108,10 @@ def settling_tail(path, step=10e-9, window=(15e-9, 30e-9)):
     if time[-1] < step + window[1]:
         raise measure.MeasureError(f"{path}: the step ends before its settling window")
     start, final = np.interp(0.99 * step, time, vout), vout[-1]
-    after = np.linspace(window[0], window[1], 16)
-    share = (np.interp(step + after, time, vout) - final) / (start - final)
     if abs(start - final) < 0.1:
         raise measure.MeasureError(f"{path}: the step is too small to fit")
+    after = np.linspace(window[0], window[1], 16)
+    share = (np.interp(step + after, time, vout) - final) / (start - final)
 
     # A step that rings through its final value inside the window has no exponential tail to fit.
     # The model then takes none, which is closer at the read instant than a fit through the ringing.

@@ -17,10 +17,11 @@ module benhold_mdac
   real vplates = 0.0;
   real follow = 1.0 - $exp(-STEP_PS * 1.0e-12 / TAU_REFERENCE_S);
 
-  // Follow the references through their source and switch resistance
-  // VREF_DAC is the reference difference less the flash ladder's drop across the sources.
+  // Keep the plates on the output through the hold
   always @(vout) if (hold) vplates = vout;
 
+  // Follow the references through their source and switch resistance
+  // VREF_DAC is the reference difference less the flash ladder's drop across the sources.
   always begin
     @(posedge dac);
     while (dac) begin

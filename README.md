@@ -18,37 +18,11 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit 6816a43 on 2026-12-21 (59.9 minutes of wall time, exit 0): SIGNOFF OPEN for the stage, whose only failing row, the model's agreement, stands in `signoff/pending`, and SIGNOFF PASS for the OTA. The commit after it changes only this page, `doc/cpu.rst` and the pending list's reasons, and was not run through `.ci/run` again. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die.
+Every figure below was made by `signoff run signoff/benhold.toml` and `signoff run signoff/ota.toml` inside `.ci/run` in a clean clone of commit RUN_COMMIT on 2026-12-21 (RUN_WALL minutes of wall time, exit 0): RUN_VERDICT. Every block is simulated from its schematic with junction areas and estimated wire loads, except the OTA, which is extracted from its layout (capacitance only) in every bench. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die. The [datasheet](doc/datasheet.rst) gives every figure with its source and run, the timing, the noise estimate, the model's spectra and the corners outside sign-off.
 
-| Figure | Limit | typical | slow | fast | Source |
-|---|---|---|---|---|---|
-| Residue error, ramp | ≤ 1.0 mV | 0.28 mV | 0.50 mV | 0.35 mV | schematic, OTA extracted |
-| Decision error, ramp | ≤ 60 mV | 5 mV | 5 mV | 5 mV | schematic, OTA extracted |
-| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.24 mV | 0.47 mV | 0.28 mV | schematic, OTA extracted |
-| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 98.6 dB | 78.9 dB | 102.0 dB | schematic, OTA extracted |
-| Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
-| The same at -40 C (stretch) | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
-| Mismatch samples deciding right at ±0.185 and ±0.065 V, 0 C | ≥ 38 of 40 |  | 40 of 40 |  | schematic, OTA extracted |
-| Sigma of the common mode at the strobe under mismatch, 0 C | ≤ 5 mV |  | 2.76 mV |  | schematic, OTA extracted |
-| OTA DC gain at the swing edge | ≥ 70 dB | 74.7 dB | 71.8 dB | 72.3 dB | extracted |
-| Phase margin at β ½ | ≥ 60° | 85.0° | 84.9° | 81.6° | extracted |
-| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 75.8° | 73.3° | 75.5° | extracted |
-| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 75.7° | 73.3° | 75.1° | extracted |
-| CMFB phase margin | ≥ 45° | 66.4° | 59.9° | 68.1° | extracted |
-| Loop crossover at β ½ | ≥ 60 MHz | 92 MHz | 113 MHz | 82 MHz | extracted |
-| Least OTA VDS margin | ≥ 100 mV | 136 mV | 164 mV | 102 mV | extracted |
-| OTA output common-mode offset sigma, 20 samples | ≤ 5 mV |  | 2.78 mV |  | extracted |
-| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.3 and 5.9 mV | 4.2 and 4.1 mV | 7.4 and 7.0 mV | schematic, OTA extracted |
-| Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 4.7 and 2.8 mV | 6.1 and 4.3 mV | 2.8 and 2.8 mV | schematic, OTA extracted |
-| Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
-| Comparator offset sigma behind the threshold capacitors, 30 samples | ≤ 6 mV | 3.28 mV | 3.20 mV | 3.27 mV | schematic |
-| Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.04 % |  |  | schematic |
-| Power while converting | ≤ 3.0 mW | 1.85 mW |  |  | schematic, OTA extracted |
-| OTA layout | DRC clean, LVS match | passed in KLayout, Magic and Netgen | | | extracted |
-| Model agreement | ≤ 0.3 mV | not built | | | model |
-| Model SNDR (stretch) | ≥ 57 dB | not built | | | model |
+RESULTS_TABLE
 
-The configuration of the OTA alone ends SIGNOFF PASS. Among the stage's rows only the model rows, which come with the real-number model, stand in `signoff/pending`; every other row is met at the three corners and under mismatch (80 of 80 samples within 2 mV and deciding right at 0 C and -40 C), each die at its own code. Also pending, outside the rows: the model, the datasheet, the noise estimate and the two planted faults that come with them; the simulation-time budget (a 68-conversion transient with the extracted OTA costs about four times its 5 CPU-minutes, and the whole `.ci/run` about twice its 30 minutes); and the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain. The stage record meets every limit at every supply and temperature end and every crossed corner. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and everything that is not met or not built stands in `signoff/pending` with its reason. The block figures, the simulation times, the design review and a note on each design failure are in `doc/`.
+Everything that is not met or not built stands in `signoff/pending` with its reason: the simulation-time budget, and the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain. The stage record meets every limit at every supply and temperature end and every crossed corner. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and the block figures, the simulation times, the design review and a note on each design failure in `doc/`.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -71,17 +45,24 @@ The decision latches are preset to D = 0 while sampling. A comparator that decid
 
 ## Tools
 
-The project needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk, Matplotlib and Pillow (installed from PyPI by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Icarus Verilog (`iverilog` and `vvp`), Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk, Matplotlib and Pillow (installed from PyPI by `make install`, which the targets below run first, and by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+The stage has no synthesized logic: its gates are hand-written static CMOS in `ip/gates.sp`, simulated as transistors. So it has no OpenROAD flow and no sign-off configuration of kind block. Its behaviour as logic is covered by the transistor benches and by the real-number model in `model/`.
 
 ## Use
 
-Run the main job, the whole stage on transistors (the OTA extracted from its layout) converting the ramp at the typical corner and printing its figures:
+On a fresh machine with the tools above, two commands do everything. The main job converts the ramp with the whole stage on transistors (the OTA extracted from its layout) at the typical corner and prints its figures (about 20 minutes on one core):
 
     make ramp
 
-Run the tests exactly as continuous integration does, after its installs (generated files checked, the OTA layout drawn, pytest, `signoff run` on each configuration, then the pending list):
+The tests run exactly as continuous integration runs them (generated files checked, the OTA layout drawn, pytest, `signoff run` on each configuration, then the pending list; about an hour on 8 cores):
 
     make check
+
+The real-number model against the transistors at one corner, and the model's SNDR, SFDR, DNL and INL at 12, 29.5 and 70 MHz at the three corners:
+
+    make model CORNER=slow
+    make model-spectra
 
 One bench at one corner, while you work:
 
@@ -101,11 +82,11 @@ Judge the stored searches again after a change to the rules in `benhold/trim.py`
 
     make trim-judge
 
-The datasheet plots in `doc/` (residue transfer and held-output spectrum at typical, hold delay and OTA loop gain at the three corners), from fresh runs in `build/plots/` (about 40 minutes on two cores, nearly all of it the ramp and the sine):
+The datasheet plots in `doc/` (residue transfer, held-output spectrum and model spectrum at typical, hold delay and OTA loop gain at the three corners), from fresh runs in `build/plots/` (about 40 minutes on two cores, nearly all of it the ramp and the sine):
 
     make plots JOBS=2
 
-`scripts/datasheet_plots.py` also takes any other run folder of `signoff sim`, and `--model` draws the spectrum of the model's codes from its `model_sine_codes.txt`.
+`scripts/datasheet_plots.py` also takes any other run folder of `signoff sim`, and `--model` draws the spectrum of the model's codes from the `model_sine_codes.txt` of a model bench's run folder.
 
 Each process at its recorded code at the supply and temperature ends, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
 
@@ -118,10 +99,11 @@ Each process at its recorded code at the supply and temperature ends, and each b
 |---|---|
 | `ip/` | one SPICE subcircuit a block: bootstrap_switch, cap_array, mdac, ota, bias, comparator, flash, phase_gen, gates, stage |
 | `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/`, and the corners run outside sign-off |
-| `benhold/` | measurement code, trim search and mismatch command |
+| `benhold/` | measurement code, trim search, mismatch command, model bench and model spectra |
+| `model/` | the real-number SystemVerilog model of the stage, one module a file, and its testbench |
 | `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script, the datasheet plots |
 | `tables/` | generated gm/ID and delay tables |
 | `trim/` | recorded trim codes and the generated deck include |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review, block figures, trim windows, corner tables, CPU times, the layout picture, the generated datasheet plots and design failure notes |
-| `tests/` | pytest tests of the measurement and trim code, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review, block figures, trim windows, corner tables, CPU times, the layout picture, the generated datasheet plots and design failure notes |
+| `tests/` | pytest tests of the measurement, trim, model and plot code, and the planted faults in `tests/faults/` |

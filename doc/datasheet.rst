@@ -1,0 +1,897 @@
+Benhold stage 1 datasheet
+=========================
+
+Benhold is the first stage of a 10-bit, 10 MS/s pipelined ADC on SKY130, delivered as a hard macro for a direct-IF subsampling receiver. It resolves 1.5 bits and passes a residue of twice its input, less the decision times the reference, to the next stage. The stage has no front-end sample-and-hold. After it samples the input, the MDAC holds the input at unity feedback, with Cs and Cf both around the OTA, for a trimmed delay Δt. The two strong-arm comparators of the flash are strobed on that held output, so they see the same sample as the MDAC, and then Cs switches to the references that the decision selects and the output settles to the residue.
+
+.. code-block:: text
+
+               p1 (bootstrapped)        p2:   Cf top plate to OUT
+    INP/INN ──[boot]──── Cf ───┐        hold: Cs halves to OUT
+              [boot]──── Csa ──┤        dac:  each Cs half to VREFP or VREFN
+              [boot]──── Csb ──┤
+                               X ──[ OTA + SC CMFB ]── OUTP/OUTN ── next stage (samples on P2, P2E)
+                 p1e: X to VCMX│                    │
+                                                    └── flash: ladder + 2 strong-arm
+    CLK, TRIM[2:0] ── phase_gen (non-overlap, Δt delay) ── p1 p1e p2 p2e hold strobe dac
+    IBIAS ── bias ── OTA, Δt delay                         DHI, DLO ── latches ── DAC selects
+
+The residue is Vres = 2·Vin − D·Vref, with D in {−1, 0, +1} and Vref = 0.5 V. The input full scale is 1 Vpp differential. A 9-bit back end that quantises the residue over ±Vref and adds 256·(D + 1) to its code gives the 10-bit output.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - INP, INN
+     - input
+     - analog input, common mode 0.8 V, 1 Vpp differential full scale
+   * - OUTP, OUTN
+     - output
+     - residue, valid when P2E falls
+   * - VREFP, VREFN
+     - reference
+     - 1.05 V and 0.55 V
+   * - VCM, VCMX
+     - reference
+     - 0.8 V output common mode, 0.35 V summing node while sampling
+   * - IBIAS
+     - input
+     - 20 µA into the macro
+   * - CLK
+     - input
+     - 10 MHz sample clock, 50 % duty, high while sampling
+   * - TRIM[2:0]
+     - input
+     - static Δt trim code
+   * - DHI, DLO
+     - output
+     - flash decisions, thermometer code, to be sampled when P2E falls
+   * - P1, P2, P2E
+     - output
+     - buffered phases for the next stage; P2E falls at its sampling instant
+
+The decision latches are preset to D = 0 while sampling. A comparator that decides after the dac edge moves DHI, DLO and the DAC selects together, so the code that you read when P2E falls always matches the residue.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - −40 to 85 C
+   * - Sample rate
+     - 10 MS/s, CLK 50 % duty
+   * - Input and output common mode
+     - 0.8 V
+   * - References
+     - VREFP 1.05 V, VREFN 0.55 V, VCMX 0.35 V, each from a source of at most 10 Ω
+   * - Input source
+     - 25 Ω on each side
+   * - Load
+     - the next stage's sampling network, 0.25 + 0.25 pF on each side, sampled on P2 and P2E
+   * - Bias
+     - 20 µA into IBIAS
+
+Timing
+------
+
+CLK high is the sampling phase. The bottom-plate switch opens on p1e, a little after CLK falls, and sets the sampling instant. The hold starts when p2 rises, the comparators are strobed Δt later, the DAC switches close t_dec after the strobe, and the residue is read when P2E falls, about 0.3 to 1.2 ns before the feedback capacitor opens at the end of p2.
+
+Δt is timed from the CLK high time by a ratio of MIM capacitors, so it barely moves with process, supply or temperature. The table gives Δt for each code from the ``phase_gen`` bench (``signoff sim signoff/benhold.toml model --corner typical,slow,fast``, which runs that bench at each corner, on commit 90ce957).
+
+.. list-table::
+   :header-rows: 1
+
+   * - TRIM code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Δt at typical, ns
+     - 6.98
+     - 11.15
+     - 15.33
+     - 19.39
+     - 23.44
+     - 27.44
+     - 31.48
+     - 35.44
+   * - Δt at slow, ns
+     - 6.83
+     - 11.01
+     - 15.19
+     - 19.25
+     - 23.32
+     - 27.32
+     - 31.37
+     - 35.34
+   * - Δt at fast, ns
+     - 7.15
+     - 11.27
+     - 15.41
+     - 19.44
+     - 23.52
+     - 27.49
+     - 31.52
+     - 35.46
+
+From the same runs, t_dec is 1.50, 2.14 and 1.21 ns, the non-overlap of p1 and p2 is 1.35, 2.35 and 0.92 ns, and P2E leads the opening of the feedback capacitor by 0.66, 1.19 and 0.43 ns at typical, slow and fast.
+
+The trim code is chosen once for each process at 27 C and 1.8 V, as the centre of the longest run of passing codes. Every process window holds at least three codes and leaves a passing code on each side of the chosen one, and the chosen code holds at the supply and temperature ends (page "Trim", section "Windows and codes").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Passing window
+     - 2 to 5
+     - 2 to 4
+     - 2 to 6
+     - 2 to 6
+     - 2 to 5
+   * - TRIM code
+     - 3
+     - 3
+     - 4
+     - 4
+     - 3
+
+Each of the 40 mismatch dice of ss was searched the same way, and every one trimmed at code 3.
+
+Performance
+-----------
+
+Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of commit 6816a43 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and stage benches are those of this datasheet. The model rows come from the model bench at the three corners (``make model-spectra`` on commit ebe6c28), and the phase-generator rows from the ``phase_gen`` bench that the model bench runs. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+   * - Residue error, ramp, after up to 20 mV of offset is removed
+     - ≤ 1.0 mV
+     - 0.28 mV
+     - 0.50 mV
+     - 0.35 mV
+     - schematic, OTA extracted
+   * - Decision error, ramp, input-referred
+     - ≤ 60 mV
+     - 5 mV
+     - 5 mV
+     - 5 mV
+     - schematic, OTA extracted
+   * - Residue error from the tenth conversion after power-up
+     - ≤ 1.0 mV
+     - 0.24 mV
+     - 0.47 mV
+     - 0.28 mV
+     - schematic, OTA extracted
+   * - SFDR of the held output at the strobe, 12.03125 MHz, 64 samples
+     - ≥ 64 dB
+     - 98.6 dB
+     - 78.9 dB
+     - 102.0 dB
+     - schematic, OTA extracted
+   * - Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code
+     - ≥ 38 of 40
+     - 
+     - 40 of 40
+     - 
+     - schematic, OTA extracted
+   * - The same at -40 C (stretch)
+     - ≥ 38 of 40
+     - 
+     - 40 of 40
+     - 
+     - schematic, OTA extracted
+   * - Mismatch samples deciding right at ±0.185 and ±0.065 V, 0 C
+     - ≥ 38 of 40
+     - 
+     - 40 of 40
+     - 
+     - schematic, OTA extracted
+   * - Sigma of the common mode at the strobe under mismatch, 0 C
+     - ≤ 5 mV
+     - 
+     - 2.76 mV
+     - 
+     - schematic, OTA extracted
+   * - OTA DC gain at the swing edge
+     - ≥ 70 dB
+     - 74.7 dB
+     - 71.8 dB
+     - 72.3 dB
+     - extracted
+   * - Phase margin at β ½
+     - ≥ 60°
+     - 85.0°
+     - 84.9°
+     - 81.6°
+     - extracted
+   * - Phase margin at β 1, in the stage's feedback network
+     - ≥ 45°
+     - 75.8°
+     - 73.3°
+     - 75.5°
+     - extracted
+   * - Phase margin at β 1, OTA alone, IBIAS from the testbench
+     - ≥ 45°
+     - 75.7°
+     - 73.3°
+     - 75.1°
+     - extracted
+   * - CMFB phase margin
+     - ≥ 45°
+     - 66.4°
+     - 59.9°
+     - 68.1°
+     - extracted
+   * - Loop crossover at β ½
+     - ≥ 60 MHz
+     - 92 MHz
+     - 113 MHz
+     - 82 MHz
+     - extracted
+   * - Least OTA VDS margin
+     - ≥ 100 mV
+     - 136 mV
+     - 164 mV
+     - 102 mV
+     - extracted
+   * - OTA output common-mode offset sigma, 20 samples
+     - ≤ 5 mV
+     - 
+     - 2.78 mV
+     - 
+     - extracted
+   * - Output common mode at the strobe, ramp and sine
+     - ≤ 15 mV
+     - 6.3 and 5.9 mV
+     - 4.2 and 4.1 mV
+     - 7.4 and 7.0 mV
+     - schematic, OTA extracted
+   * - Output common mode at the residue instant, ramp and sine
+     - ≤ 10 mV
+     - 4.7 and 2.8 mV
+     - 6.1 and 4.3 mV
+     - 2.8 and 2.8 mV
+     - schematic, OTA extracted
+   * - Flash threshold error, common mode at VCM and VCM ± 30 mV
+     - ≤ 10 mV
+     - 0.36 mV
+     - 0.41 mV
+     - 0.38 mV
+     - schematic
+   * - Comparator offset sigma behind the threshold capacitors, 30 samples
+     - ≤ 6 mV
+     - 3.28 mV
+     - 3.20 mV
+     - 3.27 mV
+     - schematic
+   * - Cs/Cf sigma over mean, 30 samples
+     - ≤ 0.15 %
+     - 0.04 %
+     - 
+     - 
+     - schematic
+   * - Smallest Δt step between codes
+     - ≥ 0.5 ns
+     - 3.96 ns
+     - 3.97 ns
+     - 3.94 ns
+     - schematic
+   * - P2E lead on the feedback capacitor's opening
+     - ≥ 0.3 ns
+     - 0.66 ns
+     - 1.19 ns
+     - 0.43 ns
+     - schematic
+   * - Non-overlap of p1 and p2
+     - ≥ 0.7 ns
+     - 1.35 ns
+     - 2.35 ns
+     - 0.92 ns
+     - schematic
+   * - Power while converting
+     - ≤ 3.0 mW
+     - 1.85 mW
+     - 
+     - 
+     - schematic, OTA extracted
+   * - Model residue error against the transistors' (agreement)
+     - ≤ 0.3 mV
+     - 0.002 mV
+     - 0.121 mV
+     - 0.043 mV
+     - model and schematic, OTA extracted
+   * - Largest per-conversion difference of the two residue errors
+     - ≤ 0.3 mV
+     - 0.032 mV
+     - 0.121 mV
+     - 0.081 mV
+     - model and schematic, OTA extracted
+   * - Model residue error
+     - ≤ 1.0 mV
+     - 0.27 mV
+     - 0.37 mV
+     - 0.30 mV
+     - model
+   * - Transistor residue error on the model's record
+     - 
+     - 0.27 mV
+     - 0.50 mV
+     - 0.34 mV
+     - schematic, OTA extracted
+   * - Model SNDR, 1024 samples at 12.04 MHz, noise estimate included (stretch)
+     - ≥ 57 dB
+     - 59.6 dB
+     - 60.1 dB
+     - 58.6 dB
+     - model
+
+The OTA layout is clean in KLayout's and Magic's DRC and matches its schematic in Netgen (``signoff run signoff/ota.toml``, SIGNOFF PASS). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units drawn 11.3 µm long (``model_residue``) and the OTA's gate vias left out of the layout (LVS).
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is an estimate from two stationary ``.noise`` runs, added in power. The sampled noise is the noise charge on Cs and Cf with the input and bottom-plate switches on. The amplify-phase noise is that of every stage device at feedback factor one half, read on the next stage's capacitors, less the next stage's own switches, whose noise is its own kT/C. The kit's nfet model gives a switch at zero drain-source voltage about 15 % less noise power than 4kT times its on-resistance, so the sampled figure reads under kT/C, and the totals take the larger of the two. The kit's res_high_po resistors make their 4kTR noise in ``.noise`` (ratio to 4kTR 1.000 at each corner).
+
+Run: ``signoff sim signoff/benhold.toml noise --corner typical,slow,fast`` on commit 90ce957. Every figure is an estimate, rms and differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Sampled kT/C, from .noise, µV
+     - 84.0
+     - 69.4
+     - 98.9
+   * - kT/C of the sampling capacitance, µV
+     - 91.0
+     - 75.3
+     - 106.3
+   * - Amplify phase, at the residue, µV
+     - 394
+     - 306
+     - 521
+   * - Amplify phase, input-referred, µV
+     - 197
+     - 153
+     - 261
+   * - Total, input-referred, µV
+     - 217
+     - 171
+     - 282
+   * - Total, at the residue, µV
+     - 434
+     - 341
+     - 563
+   * - SNR against a full-scale sine, dB
+     - 64.2
+     - 66.3
+     - 62.0
+
+The OTA's folding sinks give about half of the amplify-phase noise power and the gain boosters about a sixth, so the total is above the 130 µV of the noise budget in "Benhold stage 1 architecture", section "Budgets". The real-number model adds the total input-referred figure of its corner to every sample it takes, from a fixed seed, when it converts a sine.
+
+Real-number model
+-----------------
+
+The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
+
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 14-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.50 mV, and miss that row at slow and fast.
+
+The model's parameters at each corner:
+
+Run: ``make model-spectra`` on commit ebe6c28, which writes these parameters into each corner's run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (block bench)
+     - typical
+     - slow
+     - fast
+   * - Cs/Cf (``caps``)
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - Feedback factor, amplify (``ota_loop``)
+     - 0.401
+     - 0.422
+     - 0.378
+   * - Feedback factor, hold (``ota_loop``)
+     - 0.729
+     - 0.780
+     - 0.676
+   * - Loop crossover, amplify, MHz (``ota_loop``)
+     - 92
+     - 113
+     - 82
+   * - Loop crossover, hold, MHz (``ota_loop``)
+     - 192
+     - 236
+     - 161
+   * - Phase margin, amplify, degrees (``ota_loop``)
+     - 85.0
+     - 84.9
+     - 81.6
+   * - Phase margin, hold, degrees (``ota_loop``)
+     - 75.8
+     - 73.3
+     - 75.5
+   * - OTA DC gain at zero output, from its static transfer (``ota_loop``)
+     - 8265
+     - 9709
+     - 6327
+   * - OTA compression, the extra input at 0.5 V output over the linear part (``ota_loop``)
+     - 13.8 %
+     - 35.6 %
+     - 13.2 %
+   * - Slow tail share and time constant, ns (``ota_step``)
+     - 0.68, 2.85
+     - 0.43, 3.57
+     - none (the step rings)
+   * - Input-stage linear range, mV (``ota_step`` slew)
+     - 152
+     - 133
+     - 127
+   * - DAC reference difference, mV (``flash`` ladder current)
+     - 499.80
+     - 499.82
+     - 499.79
+   * - Reference settling time constant, ps (``switches``, ``caps``)
+     - 56
+     - 74
+     - 46
+   * - Input tracking time constant, ps (``switches``, ``caps``)
+     - 111
+     - 139
+     - 99
+   * - Injection, input-referred gain error, ppm (``sampling``)
+     - -51
+     - -32
+     - -55
+   * - Upper and lower thresholds, mV (``flash``)
+     - 125.35, 125.35
+     - 124.59, 124.59
+     - 125.37, 125.37
+   * - Decision at 1 mV and regeneration constant, ps (``comparator``, ``flash``)
+     - 605, 71
+     - 899, 351
+     - 526, 77
+   * - Δt at the process's code, ns (``phase_gen``)
+     - 19.39
+     - 19.26
+     - 23.54
+   * - Noise, input-referred, µV (``noise``)
+     - 217
+     - 171
+     - 282
+
+The model's figures against the transistors are in the performance table above. The largest per-conversion difference comes at slow, on the conversions with the largest step from the held output to the residue, where the stage settles more slowly than the step bench shows (see the note on the model's settling after a large step).
+
+The model's dynamic and static figures at each corner come from ``make model-spectra``, which runs the model bench at the three corners and then converts, on each corner's parameters, 1024 samples of a 0.49 V sine at the odd cycle count nearest to 12.03125, 29.5 and 70 MHz, and a ramp of 16 conversions a code for the code histogram. Every sine carries the noise estimate. These are model figures.
+
+Run: ``make model-spectra`` on commit ebe6c28, model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - SNDR at 12.04102 MHz (1233 cycles), dB
+     - 59.58
+     - 60.08
+     - 58.65
+   * - SFDR at 12.04102 MHz, dB
+     - 79.16
+     - 77.98
+     - 75.14
+   * - SNDR at 29.50195 MHz (3021 cycles), dB
+     - 59.82
+     - 60.36
+     - 58.82
+   * - SFDR at 29.50195 MHz, dB
+     - 78.08
+     - 76.26
+     - 75.89
+   * - SNDR at 70.00977 MHz (7169 cycles), dB
+     - 59.28
+     - 60.19
+     - 58.51
+   * - SFDR at 70.00977 MHz, dB
+     - 77.37
+     - 76.23
+     - 76.68
+   * - ENOB at 12.04102 MHz, bits
+     - 9.60
+     - 9.69
+     - 9.45
+   * - Worst DNL, LSB
+     - 0.18
+     - 0.31
+     - 0.24
+   * - Worst INL, LSB
+     - 0.18
+     - 0.23
+     - 0.19
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+
+The SNDR follows the noise estimate of each corner: an ideal 10-bit quantiser of the same sine gives 61.8 dB, and the noise of 170 to 282 µV takes 1.7 to 3.2 dB off it. The code histogram has a resolution of 1/16 LSB, so a DNL under about 0.1 LSB cannot be told from zero.
+
+Power
+-----
+
+The stage draws 1.85 mW at typical while it converts the sine, from the supply, the bias current and the reference sources together (``sine`` bench, in the run of the performance table), against the 3.0 mW of the specification. The OTA with its CMFB and the bias block draw 1.62 mW of it (``ota_loop`` at typical, at rest in its feedback network), and the flash ladder draws 9.8 µA between the references.
+
+Corners outside sign-off
+------------------------
+
+Sign-off runs the three corners above. Two more sets of corners are run as make targets: each block's shortest bench at the crossed corners (``make crossed``) and each process at its trim code at the supply and temperature ends (``make ends``). The stage record meets every limit at every crossing and every end. The OTA's gain at the swing edge and its least VDS margin fall short at the hot, low-supply end and at some crossings, as the two sections below show. Every figure in them comes from the schematic with the OTA extracted, and the page "Corners outside sign-off" holds the same tables.
+
+Crossed corners
+---------------
+
+Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
+
+Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.98 V, -40 C
+     - ff, 1.62 V, 85 C
+     - sf, 1.62 V, -40 C
+     - sf, 1.98 V, 85 C
+     - fs, 1.62 V, -40 C
+     - fs, 1.98 V, 85 C
+     - ss, 1.62 V, -40 C, passives low
+     - ff, 1.98 V, 85 C, passives high
+   * - OTA DC gain, dB (at least 70)
+     - 79.7
+     - 61.9
+     - 73.6
+     - 73.1
+     - 70.1
+     - 68.9
+     - 72.0
+     - 63.8
+   * - PM at beta 1/2, deg (at least 60)
+     - 87.3
+     - 81.4
+     - 86.4
+     - 84.7
+     - 83.9
+     - 82.9
+     - 78.4
+     - 85.9
+   * - PM at beta 1, deg (at least 45)
+     - 77.0
+     - 73.8
+     - 75.5
+     - 76.4
+     - 73.5
+     - 76.6
+     - 66.7
+     - 81.9
+   * - CMFB PM, deg (at least 45)
+     - 65.7
+     - 67.8
+     - 66.8
+     - 68.9
+     - 59.8
+     - 62.9
+     - 62.3
+     - 66.0
+   * - crossover at beta 1/2, MHz (at least 60)
+     - 110
+     - 80
+     - 114
+     - 86
+     - 110
+     - 72
+     - 128
+     - 67
+   * - OTA headroom, mV (at least 100)
+     - 189
+     - 87
+     - 139
+     - 126
+     - 152
+     - 61
+     - 90
+     - 69
+   * - flash threshold error, mV (at most 10)
+     - 0.46
+     - 0.36
+     - 1.28
+     - 0.33
+     - 0.25
+     - 0.32
+     - 0.76
+     - 0.22
+   * - flash wrong decisions (none)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator decision time at 1 mV, ns
+     - 0.62
+     - 0.60
+     - 0.80
+     - 0.57
+     - 0.74
+     - 0.64
+     - 0.91
+     - 0.53
+   * - input switch Ron, ohm (at most 100)
+     - 61
+     - 95
+     - 63
+     - 77
+     - 71
+     - 84
+     - 81
+     - 79
+   * - input switch Ron spread, % (at most 10)
+     - 5.1
+     - 6.0
+     - 7.4
+     - 4.0
+     - 8.8
+     - 4.7
+     - 9.7
+     - 3.6
+   * - VREFP switch Ron, ohm (at most 300)
+     - 247
+     - 202
+     - 270
+     - 266
+     - 170
+     - 202
+     - 247
+     - 202
+   * - VREFN switch Ron, ohm (at most 300)
+     - 110
+     - 224
+     - 166
+     - 128
+     - 226
+     - 145
+     - 252
+     - 128
+   * - non-overlap, ns (at least 0.7)
+     - 1.52
+     - 1.22
+     - 1.77
+     - 1.16
+     - 1.71
+     - 1.21
+     - 1.97
+     - 1.09
+   * - p2e lead, ns (at least 0.3)
+     - 0.76
+     - 0.57
+     - 0.86
+     - 0.56
+     - 0.83
+     - 0.59
+     - 0.92
+     - 0.54
+   * - least Δt step, ns (at least 0.5)
+     - 3.97
+     - 3.95
+     - 4.00
+     - 3.99
+     - 3.93
+     - 4.06
+     - 3.92
+     - 4.10
+   * - stage record residue error, mV (at most 1.0)
+     - 0.19
+     - 0.32
+     - 0.24
+     - 0.26
+     - 0.27
+     - 0.37
+     - 0.30
+     - 0.36
+   * - stage record hold error, mV
+     - 0.14
+     - 0.40
+     - 0.21
+     - 0.16
+     - 0.23
+     - 0.54
+     - 0.30
+     - 0.27
+   * - stage record decisions right
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - stage record CM at the strobe, mV (at most 15)
+     - 3.1
+     - 4.4
+     - 2.2
+     - 7.3
+     - 3.3
+     - 8.5
+     - 3.4
+     - 6.8
+   * - stage record CM at the residue instant, mV (at most 10)
+     - 4.2
+     - 3.1
+     - 5.3
+     - 2.9
+     - 4.9
+     - 2.8
+     - 5.2
+     - 2.5
+   * - stage record passes the trim rules
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+   * - trim code
+     - 3
+     - 4
+     - 4
+     - 4
+     - 3
+     - 3
+     - 3
+     - 4
+
+What fails at the crossed corners:
+
+- The OTA gain at the edge of the swing is 61.9 dB at ff, 1.62 V, 85 C, 68.9 dB at fs, 1.98 V, 85 C and 63.8 dB at ff, 1.98 V, 85 C with the passives high, against 70 dB. The first two are also supply and temperature ends (below); the attempts at the gain there are in the note on the OTA gain at the hot, low-supply end.
+- The least VDS margin in the OTA is 87 mV at ff, 1.62 V, 85 C, 61 mV at fs, 1.98 V, 85 C, 90 mV at ss with the passives low and 69 mV at ff with the passives high, against the 100 mV that the project row holds at the sign-off corners. The plan sets the margin at the slow corner, where it is met.
+
+Every other figure meets its limit, and the stage record passes at every crossing (residue error at most 0.37 mV, common mode at most 8.5 mV off VCM at the strobe and 5.3 mV at the residue instant). The flash, comparator, switch and phase-generator figures are those of the earlier run with the OTA of a 13:1 tail, to the digit, because none of those benches contains the OTA. The misses stand in ``signoff/pending``.
+
+Supply and temperature ends
+---------------------------
+
+The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
+
+Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+
+Each cell gives the hold error, the residue error and the common mode at the strobe in mV, the decisions, the OTA crossover at beta 1/2 and the OTA gain at the edge of the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, code
+     - 1.62 V, -40 C
+     - 1.62 V, 85 C
+     - 1.98 V, -40 C
+     - 1.98 V, 85 C
+   * - tt, 3
+     - 0.22 / 0.23 / 2.8, right, 114 MHz, 72.3 dB
+     - 0.52 / 0.35 / 5.4, right, 82 MHz, 61.1 dB
+     - 0.14 / 0.20 / 3.8, right, 112 MHz, 79.7 dB
+     - 0.22 / 0.26 / 8.1, right, 82 MHz, 72.3 dB
+   * - ss, 3
+     - 0.40 / 0.44 / 2.2, right, 113 MHz, 71.8 dB
+     - 1.03 / 0.83 / 6.7, right, 82 MHz, 60.1 dB
+     - 0.14 / 0.19 / 3.1, right, 110 MHz, 79.7 dB
+     - 0.48 / 0.38 / 7.3, right, 82 MHz, 71.2 dB
+   * - ff, 4
+     - 0.22 / 0.25 / 2.5, right, 113 MHz, 72.4 dB
+     - 0.40 / 0.32 / 4.4, right, 80 MHz, 61.9 dB
+     - 0.15 / 0.23 / 3.7, right, 114 MHz, 79.0 dB
+     - 0.23 / 0.28 / 7.8, right, 82 MHz, 72.3 dB
+   * - sf, 4
+     - 0.21 / 0.24 / 2.2, right, 114 MHz, 73.6 dB
+     - 0.33 / 0.36 / 4.8, right, 84 MHz, 63.0 dB
+     - 0.14 / 0.20 / 3.2, right, 115 MHz, 79.8 dB
+     - 0.16 / 0.26 / 7.3, right, 86 MHz, 73.1 dB
+   * - fs, 3
+     - 0.23 / 0.27 / 3.3, right, 110 MHz, 70.1 dB
+     - 0.91 / 0.63 / 5.6, right, 73 MHz, 58.1 dB
+     - 0.16 / 0.21 / 3.5, right, 107 MHz, 79.1 dB
+     - 0.54 / 0.37 / 8.5, right, 72 MHz, 68.9 dB
+
+At 27 C and 1.8 V the crossover at beta 1/2 is 92, 91, 93, 95 and 87 MHz at tt, ss, ff, sf and fs, against 60 MHz, and the gain at the swing edge 74.7, 74.5, 74.2, 75.2 and 73.4 dB.
+
+Every process keeps its code at every end: the stage record passes everywhere, with at most 0.83 mV of residue error (ss, 1.62 V, 85 C, where the OTA of a 13:1 tail read 1.17 mV and left no code, see the note on the trim window at the hot, low-supply end).
+
+What fails at the ends:
+
+- The OTA gain at the edge of the swing falls below 70 dB at 1.62 V, 85 C at every process: 61.1 dB (tt), 60.1 dB (ss), 61.9 dB (ff), 63.0 dB (sf) and 58.1 dB (fs), and at fs, 1.98 V, 85 C (68.9 dB). The three attempts at it are in the note on the OTA gain at the hot, low-supply end; none reached 70 dB.
+- The least OTA VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C, and 60.8 mV at fs, 1.98 V, 85 C, against the 100 mV that the project row holds at the sign-off corners.
+
+The crossover meets 60 MHz at every end (72 MHz at least, fs at 85 C). These cases stand in ``signoff/pending``.
+
+Open items
+----------
+
+Everything that is not met or not built stands in the pending list (``signoff/pending``), which continuous integration prints after sign-off. Every row of the specification is met at the three corners; what stays open is the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - ``cpu_budget``
+     - A 68-conversion stage transient with the extracted OTA takes about 1250 s of CPU, against the 5 CPU-minutes that "Benhold stage 1 architecture", section "Budgets", gives a 64-conversion one, and the whole continuous-integration run takes about an hour or more on 8 cores, against 30 minutes. Three attempts are recorded.
+   * - ``ends_ota_gain``
+     - At 1.62 V, 85 C the OTA gain at the swing edge is 58.1 to 63.0 dB at the five processes, and 68.9 dB at fs, 1.98 V, 85 C, against 70 dB. The least VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C and 60.8 mV at fs, 1.98 V, 85 C, against 100 mV. Three attempts are recorded, the best 68.9 dB. The stage record meets every limit at every end.
+   * - ``crossed_ota_gain``
+     - The OTA gain at the swing edge is 61.9 dB at ff, 1.62 V, 85 C, 68.9 dB at fs, 1.98 V, 85 C and 63.8 dB at ff, 1.98 V, 85 C with the passives high, against 70 dB. The stage record meets every limit at every crossing.
+   * - ``crossed_ota_headroom``
+     - The least OTA VDS margin is 87, 61, 90 and 69 mV at four crossings, against the 100 mV that the project row holds at the sign-off corners.
+
+Plots
+-----
+
+.. figure:: residue_transfer.png
+
+   Residue against input over the ramp at typical, with the residue error.
+
+.. figure:: held_spectrum.png
+
+   Spectrum of the held output at the strobe, 64 coherent samples of the 12.03125 MHz sine at typical.
+
+.. figure:: hold_delay.png
+
+   Δt against trim code at typical, slow and fast.
+
+.. figure:: ota_loop.png
+
+   Loop gain and phase of the extracted OTA at feedback factor one half.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model's 10-bit output.
+
+.. figure:: ota_layout.png
+
+   Layout of the OTA with its CMFB.

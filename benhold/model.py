@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -283,9 +284,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, _ = recorded_code(os.environ["SIGNOFF_PROCESS"], "", os.path.join(root, "trim", "codes.csv"))
 
-    # Block benches, then the transistor record, one simulator at a time
-    blocks = {bench: run_block(folder, root, bench, code) for bench in BLOCKS}
-    transistors = transistor_record(folder, root, code, vdd)
+    # Transistor record beside the block benches, two simulators at a time
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        record = pool.submit(transistor_record, folder, root, code, vdd)
+        blocks = {bench: run_block(folder, root, bench, code) for bench in BLOCKS}
+        transistors = record.result()
 
     # Model parameters of this corner
     values = parameters(blocks, folder)

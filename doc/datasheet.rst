@@ -872,6 +872,8 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
 Plots
 -----
 
+The plots are made by ``scripts/datasheet_plots.py``. The residue transfer, the held spectrum, the hold delay and the loop gain come from the commands of ``make plots`` run one by one on commit e8ce3b6, whose circuits are those of this datasheet, and the model spectrum from the typical run of ``make model-spectra`` on commit ebe6c28.
+
 .. figure:: residue_transfer.png
 
    Residue against input over the ramp at typical, with the residue error.

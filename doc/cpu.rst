@@ -54,4 +54,4 @@ Outside CI: the trim search at the five processes (``make trim-processes``) took
 The run of commit 91c500b
 -------------------------
 
-The clean-clone ``.ci/run`` of commit 91c500b, which adds the model bench and its planted fault, did not finish green. Its stage configuration ran for 5278 s. A mismatch sample took 270 s on average, against 158 s in the run of commit 6816a43 with the same record, and the ramp at typical and the sine at slow passed the 30-minute time-out of sign-off, while the sines at typical and fast ended at 1767 and 1793 s. The model bench, which in that commit ran its block benches and its 14-conversion transistor record one after the other, took 602, 633 and 594 s at typical, slow and fast. It now runs the record beside the block benches, as it did in the model runs before that commit, to shorten the tail of the run, where the planted fault runs it once more at each corner. The sign-off configuration now triples its time-outs (``patience = 3``), as the corner runs outside sign-off already did; that change was not run through ``.ci/run`` before it was submitted.
+The clean-clone ``.ci/run`` of commit 91c500b, which adds the model bench and its planted fault, did not finish green. It took 6347 s of wall time in all, and its stage configuration ran for 5278 s before its faults stage, which took 978 s and caught all three of that configuration's faults. A mismatch sample took 270 s on average, against 158 s in the run of commit 6816a43 with the same record, and the ramp at typical and the sine at slow passed the 30-minute time-out of sign-off, while the sines at typical and fast ended at 1767 and 1793 s. The model bench, which in that commit ran its block benches and its 14-conversion transistor record one after the other, took 602, 633 and 594 s at typical, slow and fast. It now runs the record beside the block benches, as it did in the model runs before that commit, to shorten the tail of the run, where the planted fault runs it once more at each corner. The sign-off configuration now triples its time-outs (``patience = 3``), as the corner runs outside sign-off already did; that change was not run through ``.ci/run`` before it was submitted.

@@ -19,7 +19,7 @@ from PIL.PngImagePlugin import PngInfo  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from benhold import measure, model, stimuli  # noqa: E402
+from benhold import measure, model, model_spectra, stimuli  # noqa: E402
 from benhold.conversions import extract, take  # noqa: E402
 from benhold.rawfile import RawError, read_raw  # noqa: E402
 
@@ -322,11 +322,10 @@ def plot_model_spectrum(folder, out):
     say(f"model_spectrum.png from {folder}")
     codes = model_codes(folder)
     signal_bin = measure.aliased_bin(MODEL_CYCLES, MODEL_SAMPLES)
-    sndr = model.sndr_db(codes, MODEL_CYCLES)
-    sfdr = measure.sfdr_db(codes, signal_bin)
+    figures = model_spectra.spectrum_figures(codes, MODEL_CYCLES)
+    sndr, sfdr, enob = figures["sndr_db"], figures["sfdr_db"], figures["enob"]
     level = spectrum_dbfs(codes, 2 ** (MODEL_BITS - 1))
     frequency_mhz = np.arange(level.size) * SAMPLE_RATE / codes.size / 1e6
-    enob = (sndr - 1.76) / 6.02
     say(f"  SNDR = {sndr:.2f} dB")
     say(f"  SFDR = {sfdr:.2f} dB")
 

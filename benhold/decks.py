@@ -16,15 +16,16 @@ def run_folder(bench):
     return folder
 
 
-def record_stop(levels):
+def record_stop(levels, warmup=stimuli.WARMUP):
     """End of a record of `levels` after the warm-up conversions."""
-    return stimuli.record_stop(stimuli.WARMUP + len(levels))
+    return stimuli.record_stop(warmup + len(levels))
 
 
-def stage_deck(title, root, stimulus, stop, runs):
+def stage_deck(title, root, stimulus, stop, runs, settled=True):
     """Deck converting `stimulus` once for each (trim code, raw file) in runs, in one ngspice process.
 
-    The header and netlist come from signoff, so the mismatch sample holds across the runs.
+    The header and netlist come from signoff, so the mismatch sample holds across the runs. A settled
+    deck starts with the common-mode loop settled; the trim search starts from the bare operating point.
     """
     lines = [
         title,
@@ -36,6 +37,8 @@ def stage_deck(title, root, stimulus, stop, runs):
         f".include {root}/benches/supply.inc",
         f".include {root}/benches/stage_fixture.inc",
         f".include {root}/benches/stimuli/{stimulus}.inc",
+        *([f".include {root}/benches/settled_start.inc"] if settled else []),
+        f".include {root}/benches/solver.inc",
         SAVED,
         ".control",
         "set filetype=binary",

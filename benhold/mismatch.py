@@ -60,8 +60,8 @@ def main():
     code, status = recorded_code(process, seed, os.path.join(root, "trim", "codes.csv"))
     print(f"mismatch: {process} seed {seed or 'none'} at trim code {code} ({status})", flush=True)
 
-    levels = stimuli.trim_levels()
-    deck = decks.stage_deck("Benhold mismatch sample", root, "trim", decks.record_stop(levels),
+    levels = stimuli.mismatch_levels()
+    deck = decks.stage_deck("Benhold mismatch sample", root, "mismatch", decks.record_stop(levels),
                             [(code, "mismatch.raw")])
     decks.simulate(folder, "mismatch", deck)
     wave = read_raw(os.path.join(folder, "mismatch.raw"))

@@ -58,7 +58,7 @@ def static_figures(records):
 
 
 def ramp(wave, vdd):
-    records = take(extract(wave, vdd), stimuli.RAMP_WARMUP, stimuli.ramp_levels().size)
+    records = take(extract(wave, vdd), stimuli.WARMUP, stimuli.ramp_levels().size)
     return {**static_figures(records), **common_mode_figures(records), "power_mw": power_mw(wave, vdd)}
 
 

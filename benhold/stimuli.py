@@ -6,15 +6,13 @@ PERIOD = 100e-9
 CLOCK_DELAY = 5e-9
 VCM = 0.8
 VREF = 0.5
-# Conversions before a record is read. Every transient starts from the DC operating point, where the
-# CMFB sense node has no DC path, so the output common mode starts near a rail and the CMFB needs
-# about three conversions to bring it back.
-WARMUP = 3
-# The ramp holds its first level, -0.49 V at the edge of the swing, through its warm-up. There the
-# common mode returns from the rail slowest: at ss, 1.62 V, -40 C the first conversion read after three
-# warm-ups was still 10.45 mV off VCM at the residue instant, the next two 6.4 and 4.1 mV. So the ramp
-# takes one more.
-RAMP_WARMUP = 4
+# Conversions before a record is read. The trim search starts from the DC operating point, where the
+# CMFB sense node has no DC path, so the output common mode starts near a rail and the CMFB needs about
+# three conversions to bring it back. Its codes were searched on that record, which stays as it is.
+TRIM_WARMUP = 3
+# The other records start with the common-mode loop settled (benches/settled_start.inc), and one
+# conversion clears the rest of the operating point: the floating plates of the MDAC and the flash.
+WARMUP = 1
 STARTUP_SETTLE = 10
 
 # Sine: 77 cycles in 64 conversions, coherent
@@ -26,8 +24,8 @@ SINE_DELAY = 0.0
 
 
 def ramp_levels():
-    """Rising staircase of 64 levels: 5 mV steps over 65 to 185 mV each side, 14 more levels spread over the rest."""
-    fine = np.round(np.arange(0.065, 0.18501, 0.005), 6)
+    """Rising staircase of 40 levels: 10 mV steps over 65 to 185 mV each side, 14 more levels spread over the rest."""
+    fine = np.round(np.arange(0.065, 0.18501, 0.010), 6)
     coarse = [0.0, 0.02, 0.04, 0.22, 0.28, 0.35, 0.42, 0.49]
     levels = sorted(set(np.concatenate([fine, -fine, coarse, [-0.04, -0.22, -0.28, -0.35, -0.42, -0.49]])))
     return np.array(levels)
@@ -41,6 +39,17 @@ def trim_levels():
     """
     points = [0.49, 0.185, 0.065]
     return np.array([sign * point for point in points for sign in (1, -1)])
+
+
+def mismatch_levels():
+    """Record of the mismatch samples: full scale, then the decision points in both signs.
+
+    Its warm-up conversion converts +0.49 V, so full scale reverses sign into the first conversion read.
+    """
+    return np.array([-0.49, 0.185, -0.185, 0.065, -0.065])
+
+
+MISMATCH_LEAD = 0.49
 
 
 def model_levels():
@@ -69,12 +78,13 @@ def sine_source(times):
     return np.where(times >= SINE_DELAY, SINE_AMPLITUDE * np.sin(phase), 0.0)
 
 
-def staircase_pwl(levels, warmup=WARMUP, edge=1e-9):
+def staircase_pwl(levels, warmup=WARMUP, edge=1e-9, lead=None):
     """PWL points (time, differential level) holding each level over one sampling phase.
 
-    Levels change 20 ns into the amplify phase, well after the sampling instant.
+    The warm-up conversions hold `lead`, or the first level. Levels change 20 ns into the amplify
+    phase, well after the sampling instant.
     """
-    sequence = [levels[0]] * warmup + list(levels)
+    sequence = [levels[0] if lead is None else lead] * warmup + list(levels)
     points = [(0.0, sequence[0])]
     for index in range(1, len(sequence)):
         change = sampling_time(index - 1) + 20e-9

@@ -53,7 +53,7 @@ def judge(records):
 
 def judge_wave(wave, vdd):
     """Judge one code from its transient, after the warm-up conversions."""
-    return judge(take(extract(wave, vdd), stimuli.WARMUP, stimuli.trim_levels().size))
+    return judge(take(extract(wave, vdd), stimuli.TRIM_WARMUP, stimuli.trim_levels().size))
 
 
 def choose(passed):
@@ -75,10 +75,10 @@ def choose(passed):
 
 def run(folder, root):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stop = decks.record_stop(stimuli.trim_levels())
+    stop = decks.record_stop(stimuli.trim_levels(), stimuli.TRIM_WARMUP)
     runs = [(code, f"trim_{code}.raw") for code in CODES]
     print("trim: converting the record at codes 0 to 7", flush=True)
-    decks.simulate(folder, "trim", decks.stage_deck("Benhold trim search", root, "trim", stop, runs))
+    decks.simulate(folder, "trim", decks.stage_deck("Benhold trim search", root, "trim", stop, runs, settled=False))
     return judge_folder(folder, vdd)
 
 

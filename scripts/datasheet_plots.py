@@ -107,7 +107,7 @@ def stage_records(folder, bench):
     setting = run_setting(folder)
     wave = read_raw(run_file(folder, f"{bench}.raw"))
     if bench == "ramp":
-        records = take(extract(wave, setting["vdd"]), stimuli.RAMP_WARMUP, stimuli.ramp_levels().size)
+        records = take(extract(wave, setting["vdd"]), stimuli.WARMUP, stimuli.ramp_levels().size)
     else:
         records = extract(wave, setting["vdd"], source=stimuli.sine_source)
         records = take(records, stimuli.WARMUP, stimuli.SINE_SAMPLES)

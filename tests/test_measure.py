@@ -62,7 +62,7 @@ def test_decision_error_known_thresholds_both_orders(reverse):
         vin = vin[::-1]
     dhi = comparator(vin, 0.128)
     dlo = comparator(vin, -0.131)
-    assert measure.comparator_error(vin, dhi, 0.125) == pytest.approx(0.005)
+    assert measure.comparator_error(vin, dhi, 0.125) == pytest.approx(0.010)
     assert measure.comparator_error(vin, dlo, -0.125) == pytest.approx(0.010)
     assert measure.decision_error(vin, dhi, dlo) == pytest.approx(0.010)
     # the worse comparator on the other side
@@ -75,8 +75,8 @@ def test_decision_error_swapped_edge_and_non_monotonic():
     inverted = (vin < 0.125).astype(int)
     assert measure.comparator_error(vin, inverted, 0.125) >= 0.3
     dhi = comparator(vin, 0.125)
-    dhi[np.argmin(np.abs(vin - 0.07))] = 1
-    assert measure.comparator_error(vin, dhi, 0.125) == pytest.approx(0.055)
+    dhi[np.argmin(np.abs(vin - 0.075))] = 1
+    assert measure.comparator_error(vin, dhi, 0.125) == pytest.approx(0.050)
 
 
 def test_decision_error_needs_a_transition():

@@ -62,7 +62,7 @@ def test_common_mode_fails_a_code():
 
 def test_judge_wave_reads_hold_and_decisions():
     levels = list(stimuli.trim_levels())
-    wave = synthetic([levels[0]] * stimuli.WARMUP + levels)
+    wave = synthetic([levels[0]] * stimuli.TRIM_WARMUP + levels)
     outcome = trim.judge_wave(wave, VDD)
     # the synthetic stage decides D = +1 at every level
     assert outcome["hold_error"] == pytest.approx(0.002, abs=1e-6)
@@ -72,7 +72,7 @@ def test_judge_wave_reads_hold_and_decisions():
 
 def test_garbled_waveform_fails():
     levels = list(stimuli.trim_levels())
-    wave = synthetic([levels[0]] * stimuli.WARMUP + levels)
+    wave = synthetic([levels[0]] * stimuli.TRIM_WARMUP + levels)
     wave["v(dhi)"] = np.full_like(wave["time"], 0.9)
     with pytest.raises(MeasureError):
         trim.judge_wave(wave, VDD)

@@ -1,0 +1,12 @@
+Settled start of the stage benches
+==================================
+
+The stage transients start from the DC operating point, where the CMFB sense node has no DC path. At slow the output common mode of the first conversion sat 162 mV above VCM at the strobe and 61 mV below it one conversion later, so every record spent three warm-up conversions (the ramp four) before it could be read. The benches now start with the common-mode loop settled, and one warm-up conversion clears the rest of the operating point.
+
+Attempts, each on the 9-conversion mismatch deck at slow, trim code 3, run with ngspice outside sign-off:
+
+1. An ideal high-gain loop on the sense node during the operating point (control voltage = VDD - 0.7 V + 1000 (CM - VCM), released at 1 ns). Gmin stepping, source stepping and the transient operating point all failed to converge in more than six minutes, because the gain of 1000 came on top of the OTA's own common-mode gain. Not taken.
+2. ``.ic`` on the sense node, the CMFB gates and vcmref at VDD - 0.7 V, with both outputs at VCM. The operating point converged at once, but the settled control voltage at slow is 0.27 V, not 0.92 V, so the common mode of the first conversion sat 520 mV below VCM and took three conversions to return. A fixed guess cannot serve every corner and die. Not taken.
+3. Until 1 ns a bench source holds the sense node at the output common mode less VCM plus vcmref, which is the drop that a settled sense capacitor carries. This closes the loop at unity gain, as the capacitors do in the transient, so the operating point converges as before and is the settled state (control voltage 0.284 V against 0.272 V settled). The first conversion read 2.0 mV from VCM at the strobe, and its held output came within 0.06 mV and its residue within 0.03 mV of the later conversions at the same level. Taken (``benches/settled_start.inc``).
+
+The trim search keeps its start from the bare operating point and its three warm-up conversions, because its codes were searched on that record. The start-up bench keeps its start from a dead supply.

@@ -84,11 +84,15 @@ let kick_diff_mv = 0
 let kick_cm_mv = 0
 let t_decide_p_ns = 0
 let t_decide_n_ns = 0
+let t_decide_ns = 0
 
 * Bisect the upper threshold, one conversion a step
-* Twelve steps over 95 to 155 mV leave 15 uV, and the bracket spans five offset sigmas.
+* Ten steps over 95 to 155 mV resolve the trip point to 59 uV, and the bracket reaches five
+* times the 6 mV sigma limit on either side of 125 mV. The offset needs far less, but the
+* decision-time runs take their 1 mV overdrive from this trip point, and each 0.1 mV of error
+* there moves the decision time by about 5 ps at typical and 23 ps at slow.
 echo bisection
-while step < 12
+while step < 10
   let vtest = (low + high) / 2
   let levelp = vtest / 2
   let leveln = -vtest / 2

@@ -8,7 +8,7 @@ Crossed corners
 
 Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
 
-Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start, so a new ``make crossed`` judges that record.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ Supply and temperature ends
 
 The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
 
-Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start (full scale and the four decision points), so a new ``make ends`` judges that record.
 
 Each cell gives the hold error, the residue error and the common mode at the strobe in mV, the decisions, the OTA crossover at beta 1/2 and the OTA gain at the edge of the swing.
 

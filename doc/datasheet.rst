@@ -406,7 +406,7 @@ Real-number model
 
 The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
-The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 14-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.50 mV, and miss that row at slow and fast.
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.50 mV, and miss that row at slow and fast.
 
 The model's parameters at each corner:
 
@@ -567,7 +567,7 @@ Crossed corners
 
 Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
 
-Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start, so a new ``make crossed`` judges that record.
 
 .. list-table::
    :header-rows: 1
@@ -801,7 +801,7 @@ Supply and temperature ends
 
 The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
 
-Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine.
+Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start (full scale and the four decision points), so a new ``make ends`` judges that record.
 
 Each cell gives the hold error, the residue error and the common mode at the strobe in mV, the decisions, the OTA crossover at beta 1/2 and the OTA gain at the edge of the swing.
 

@@ -30,7 +30,7 @@ The plan was read against the specification and its limits by reviewers who had 
    * - 4
      - A uniform 64-level ramp has 15.6 mV steps, so the decision-error bound overstates the error by up to 15.6 mV.
      - medium
-     - Staircase with 5 mV steps from 65 to 185 mV on each side.
+     - Staircase with 10 mV steps from 65 to 185 mV on each side, so the bound overstates the error by at most 10 mV, inside the 60 mV budget. The steps were 5 mV until the simulation time was cut (R4-1).
      - ``ramp``; ``tests/test_measure.py`` checks the decision measurement on known thresholds in both orders.
    * - 5
      - pm_unity was taken at the 1 pF amplify load, while the hold phase drives a lighter load with less margin.
@@ -105,7 +105,7 @@ The plan was read against the specification and its limits by reviewers who had 
    * - R3-7
      - The whole CI took 27 of its 30 minutes, and a mismatch sample about 90 s against 60 s.
      - medium
-     - The trim and mismatch record is cut from 12 to 9 conversions (three of them warm-up, see the note on the common-mode start-up) and keeps the full-scale sign reversal and the four decision points.
+     - The trim record is cut from 12 to 9 conversions (three of them warm-up, see the note on the common-mode start-up) and keeps the full-scale sign reversal and the four decision points. The mismatch samples now convert a record of 6 conversions of their own (R4-1).
      - ``doc/cpu.rst`` and the CI wall time of a clean clone.
    * - R3-8
      - The trim windows ran off the top of the range (codes 5 to 7 at ff), because the hold delay range was too short for the residue to limit it.

@@ -5,6 +5,8 @@ The hold delay Δt carries a 3-bit trim, one code for each process, chosen at 27
 
 The hold's settling and the common mode at the strobe set the short end of each window, and the residue the long end. The record has three warm-up conversions because every transient starts from the DC operating point, where the CMFB sense node has no DC path and the output common mode starts near a rail (see the note on the common-mode start-up).
 
+The other stage benches start with the common-mode loop settled (``benches/settled_start.inc``) and read after one warm-up conversion, and the mismatch samples convert a record of their own (see the page on the simulation time). The trim search keeps the record above, start and warm-up included, so the codes below were searched on the record that the search still uses, and no new search was needed.
+
 Windows and codes
 -----------------
 

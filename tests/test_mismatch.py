@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benhold import mismatch, stimuli
+from benhold import mismatch, stimuli, trim
 from benhold.measure import MeasureError
 from test_trim import die
 
@@ -63,3 +63,17 @@ def test_rejected_die_and_wrong_decisions_fail_their_sample():
     figures = mismatch.figures(with_common_mode(die(4, offset=0.070), flat, flat), "trimmed")
     assert figures["decisions_right"] == 0
     assert figures["within_2mv"] == 1
+
+
+def test_record_keeps_the_reversal_and_the_decision_points():
+    levels = stimuli.mismatch_levels()
+    assert stimuli.WARMUP + levels.size <= 6
+    assert abs(levels[0]) == pytest.approx(0.49)
+    assert stimuli.MISMATCH_LEAD == pytest.approx(-levels[0])
+    for point in trim.DECISION_POINTS:
+        assert np.any(np.isclose(levels, point))
+
+    points, conversions = stimuli.staircase_pwl(levels, lead=stimuli.MISMATCH_LEAD)
+    assert conversions == stimuli.WARMUP + levels.size
+    assert points[0][1] == pytest.approx(stimuli.MISMATCH_LEAD)
+    assert points[-1][1] == pytest.approx(levels[-1])

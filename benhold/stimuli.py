@@ -14,6 +14,8 @@ TRIM_WARMUP = 3
 # conversion clears the rest of the operating point: the floating plates of the MDAC and the flash.
 WARMUP = 1
 STARTUP_SETTLE = 10
+# Level of the mismatch record's warm-up conversion
+MISMATCH_LEAD = 0.49
 
 # Sine: 77 cycles in 64 conversions, coherent
 SINE_CYCLES = 77
@@ -47,9 +49,6 @@ def mismatch_levels():
     Its warm-up conversion converts +0.49 V, so full scale reverses sign into the first conversion read.
     """
     return np.array([-0.49, 0.185, -0.185, 0.065, -0.065])
-
-
-MISMATCH_LEAD = 0.49
 
 
 def model_levels():

@@ -78,7 +78,8 @@ def run(folder, root):
     stop = decks.record_stop(stimuli.trim_levels(), stimuli.TRIM_WARMUP)
     runs = [(code, f"trim_{code}.raw") for code in CODES]
     print("trim: converting the record at codes 0 to 7", flush=True)
-    decks.simulate(folder, "trim", decks.stage_deck("Benhold trim search", root, "trim", stop, runs, settled=False))
+    deck = decks.stage_deck("Benhold trim search", root, "trim", stop, runs, settled=False)
+    decks.simulate(folder, "trim", deck)
     return judge_folder(folder, vdd)
 
 

@@ -11,8 +11,6 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 vclk_unit clk_unit 0 pulse(0 1 5n 100p 100p 49.9n 100n)
 bclk clk_s 0 v = v(vdd) * v(clk_unit)
 
-.include benches/solver.inc
-
 .save v(src_p) v(src_n) v(outp) v(outn) v(dhi) v(dlo) v(p2e) v(xdut.ph1e) v(xdut.strobe)
 
 .tran 1n {tstop}

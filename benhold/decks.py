@@ -38,7 +38,6 @@ def stage_deck(title, root, stimulus, stop, runs, settled=True):
         f".include {root}/benches/stage_fixture.inc",
         f".include {root}/benches/stimuli/{stimulus}.inc",
         *([f".include {root}/benches/settled_start.inc"] if settled else []),
-        f".include {root}/benches/solver.inc",
         SAVED,
         ".control",
         "set filetype=binary",

@@ -1,57 +1,63 @@
 Simulation time
 ===============
 
-Each ngspice run is one single-threaded process. The times below are the wall time of each run (from the writing of its deck to its last output) in the sign-off run inside ``.ci/run`` in a clean clone of commit 6816a43 on 2026-12-21, on the 8-core build machine with nothing else running. Mismatch and sample benches give the mean over their runs. The OTA is extracted from its layout in every stage bench.
+Each ngspice run is one single-threaded process. ``.ci/run`` prints its wall time and the CPU time of every process that it ran (user and system, from the shell's ``times``), and ``python3 scripts/run_times.py build/signoff/benhold`` gives the time of each run in a sign-off folder, from its oldest to its newest file, grouped by bench and corner. The OTA is extracted from its layout in every stage bench.
+
+CLEAN_CLONE_RUN
+
+Records and bench changes
+-------------------------
+
+A stage conversion costs the same in every record, so the records were made shorter and the bench loads lighter. No row, corner or sample count was dropped, and no tolerance was changed. Each change was measured on one bench at one corner, before and after. Other simulations shared the machine during these runs, and a single-threaded run then took up to twice as long as on an idle core, so seconds compare only between runs made side by side. Timepoints and Newton iterations do not depend on the load.
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 20 30 30
 
-   * - Bench
-     - typical
-     - slow
-     - fast
-   * - ramp, 68 conversions
-     - 1258 s
-     - 1285 s
-     - 1217 s
-   * - sine, 67 conversions
-     - 1287 s
-     - 1396 s
-     - 1275 s
-   * - startup, 16 conversions
-     - 347 s
-     - 356 s
-     - 315 s
-   * - flash
-     - 75 s
-     - 72 s
-     - 73 s
-   * - comparator, a sample (mean of 30)
-     - 22 s
-     - 19 s
-     - 17 s
-   * - phase_gen
-     - 41 s
-     - 41 s
-     - 38 s
-   * - ota_loop, a run (mean)
-     - 5 s
-     - 8 s
-     - 7 s
-   * - caps, a sample (mean)
-     - 0 s
-     -
-     -
-   * - mismatch, 9 conversions a sample (mean of 40 at 0 C and 40 at -40 C)
-     -
-     - 158 s
-     -
+   * - Change
+     - Bench and corner
+     - Before
+     - After
+   * - Settled start: through the operating point a bench source holds the CMFB sense node at the output common mode less the settled drop of a sense capacitor (``benches/settled_start.inc``, see the note on the settled start)
+     - The 9-conversion trim record at slow, code 3, as a deck run by ngspice outside sign-off
+     - First conversion 161.9 mV off VCM at the strobe and 111.0 mV at the residue instant, hold error 4.30 mV. The second still 43.8 and 60.8 mV off. 6849 timepoints.
+     - First conversion 2.0 and 2.8 mV off, hold error 0.38 mV. From the second on, every held output within 0.02 mV and every residue within 0.01 mV of the conversions before the change that had settled. 6844 timepoints, so a conversion costs the same, and the records read after one warm-up conversion in place of three (four in the ramp).
+   * - Mismatch record of 6 conversions: a warm-up at +0.49 V, then -0.49, +0.185, -0.185, +0.065 and -0.065 V
+     - ``mismatch`` at slow (-40 C), the nominal die at code 3
+     - 9 conversions from the bare operating point. Residue error 0.435 mV, hold error 0.400 mV, decisions right, common mode 2.21 mV off at the strobe and 4.67 mV at the residue instant. 6849 timepoints, 233 s side by side.
+     - Residue error 0.437 mV, hold error 0.399 mV, decisions right, common mode 1.94 and 3.51 mV off. 4662 timepoints, 170 s side by side (27 % less).
+   * - Ramp of 40 levels: 10 mV steps from 65 to 185 mV on each side in place of 5 mV, the 14 coarse levels kept, with the settled start
+     - ``ramp`` at slow
+     - 68 conversions. Residue error 0.4988 mV, offset -0.058 mV, hold error 0.338 mV, decision error 5 mV, common mode 4.197 mV at the strobe and 6.099 mV at the residue instant, power 1.548 mW. 2414 s.
+     - 41 conversions. Residue error 0.4963 mV, offset -0.058 mV, hold error 0.338 mV, decision error 10 mV (the step), common mode 4.197 and 3.836 mV, power 1.548 mW. 1490 s, run at the same time on the same machine (38 % less).
+   * - Next-stage load: the four top-plate switches as their main devices with behavioural gates and boost charge, fitted to the bootstrapped switch at slow, in place of four bootstrapped switches and their clock inverter (34 of 38 transistors gone)
+     - ``ramp`` at slow, 68 conversions, side by side
+     - Residue error 0.4988 mV, offset -0.0581 mV, hold error 0.3379 mV, decision error 5 mV, common mode 4.197 and 6.099 mV. 2163 s.
+     - Residue error 0.4903 mV, offset -0.0593 mV, hold error 0.3380 mV, decision error 5 mV, common mode 4.185 and 6.151 mV, every decision the same, every residue within 15 uV and every common mode within 0.08 mV, conversion by conversion. 1986 s (8 % less).
+   * - Comparator bisection of 10 steps in place of 12 (59 uV in place of 15 uV)
+     - ``comparator`` at typical, 30 samples
+     - Offset sigma 3.2786 mV, mean 0.5806 mV, decision time 0.60980 ns, kickback 0.52397 mV differential and 4.93461 mV common mode. 37,236 Newton iterations a sample.
+     - Offset sigma 3.2789 mV, mean 0.5820 mV, decision time 0.60984 ns, kickback 0.52398 and 4.93461 mV. 34,146 iterations a sample (8 % less).
+   * - KLU in place of Sparse in every stage transient (``benches/solver.inc``)
+     - The 9-conversion trim record at slow, code 3, as a deck, side by side
+     - 6849 timepoints, 267 s.
+     - 6838 timepoints, every conversion the same within 0.02 mV, and within 0.001 mV once settled. 243 s (9 % less).
 
-The whole ``.ci/run`` took 3593 s (59.9 minutes) of wall time against the 30 minutes of the plan, and a 68-conversion stage transient about 1250 s against the 5 CPU-minutes that the plan gives a 64-conversion one. Each long transient took 17 to 28 % longer than in the run of commit 9ab4cac (1004 s for the ramp at typical then, 47.8 minutes for the whole run); between the two runs the extracted OTA gained four tail and four sink fingers and the ramp a fourth warm-up conversion, and what each of them costs was not measured. Both stand in ``signoff/pending`` (``cpu_budget``), with the attempts in the note on the simulation time with the extracted OTA. The 80 mismatch samples of the 9-conversion record, each die at its own code, make up the largest share after the six long transients.
+The accuracy taken for each figure is 0.02 mV for the residue, offset and hold errors (2 % of the residue limit), 0.3 mV for the common mode at the residue instant (read on the edge of P2E, where it falls by about 0.27 mV a picosecond), 0.1 mV for the common mode at the strobe, the step for the decision error, which the 10 mV ramp steps bound well inside 60 mV, and identical decisions. The offset sigma of 30 samples carries a sampling error of about 0.43 mV, and each sample's offset moves by at most half a bisection step.
+
+The outputs are shorted in p1, so the hold starts from zero in every conversion. In the settled 9-conversion record at slow the held output was 0.321 mV below +0.49 V when +0.49 V repeated and 0.400 mV above -0.49 V after the reversal, that is 0.361 mV on either side of the OTA's offset of +0.039 mV in both cases. A reversal is therefore no worse for the hold than the same full-scale level again, and full scale is the worst level. The mismatch record keeps -0.49 V after a +0.49 V warm-up, which is both. Its trim codes stay valid without a new search, because the trim search keeps its own record unchanged (three warm-up conversions from the bare operating point, then +-0.49, +-0.185 and +-0.065 V).
+
+Read at slow after the settled start, the ramp's first read conversion (-0.49 V) meets every row: residue error 0.03 mV after the record's offset, hold error 0.31 mV, D = -1, and the common mode 1.8 mV off VCM at the strobe and 3.8 mV at the residue instant, the largest of the record there.
+
+The lighter next-stage load was compared at slow, as above. It was also run at typical and fast on the nominal mismatch die (6 conversions, beside the same run with the bootstrapped load): at fast the residue and hold errors moved by at most 0.009 mV and the common mode by 0.07 to 0.16 mV at the strobe and the residue instant, so its fit at slow holds at fast within 0.2 mV of common mode. Its constants were fitted at slow alone.
+
+Two further options were measured and not taken. Eight bisection steps in the comparator bench read the same offset sigma (3.2853 mV), but the decision-time runs take their 1 mV overdrive from the trip point, and the decision time then moved by up to 6 ps at typical and 23 ps at slow. Skipping the first Newton iteration of the operating point, or a fixed gmin ladder in place of the dynamic one, saved at most 4 s of the 17 s that each stage operating point takes, or failed to converge.
+
+Earlier runs
+------------
+
+In the clean-clone run of commit 6816a43 on 2026-12-21, on the 8-core build machine with nothing else running, the ramp took 1258, 1285 and 1217 s at typical, slow and fast (68 conversions), the sine 1287, 1396 and 1275 s (67 conversions), the start-up 347, 356 and 315 s, the flash about 75 s, a comparator sample about 20 s, the phase generator about 40 s, and a mismatch sample 158 s (9 conversions, mean of 80). The whole ``.ci/run`` took 3593 s (59.9 minutes) of wall time against the 30 minutes of the plan, and a 68-conversion stage transient about 1250 s against the 5 CPU-minutes that the plan gives a 64-conversion one. Each long transient took 17 to 28 % longer than in the run of commit 9ab4cac (1004 s for the ramp at typical then, 47.8 minutes for the whole run); between the two runs the extracted OTA gained four tail and four sink fingers and the ramp a fourth warm-up conversion, and what each of them costs was not measured. Both stand in ``signoff/pending`` (``cpu_budget``), with the attempts in the note on the simulation time with the extracted OTA. The 80 mismatch samples of the 9-conversion record, each die at its own code, make up the largest share after the six long transients.
 
 Outside CI: the trim search at the five processes (``make trim-processes``) took 27.4 minutes of wall time and 101 CPU-minutes, and the 40-die search (``make trim-seeds``) 117 minutes and 756 CPU-minutes, the two sharing the machine with each other and with ``make ends`` and ``make crossed``; about 2.4 minutes of CPU a code.
-
-The run of commit 91c500b
--------------------------
 
 The clean-clone ``.ci/run`` of commit 91c500b, which adds the model bench and its planted fault, did not finish green. It took 6347 s of wall time in all, and its stage configuration ran for 5278 s before its faults stage, which took 978 s and caught all three of that configuration's faults. A mismatch sample took 270 s on average, against 158 s in the run of commit 6816a43 with the same record, and the ramp at typical and the sine at slow passed the 30-minute time-out of sign-off, while the sines at typical and fast ended at 1767 and 1793 s. The model bench, which in that commit ran its block benches and its 14-conversion transistor record one after the other, took 602, 633 and 594 s at typical, slow and fast. It now runs the record beside the block benches, as it did in the model runs before that commit, to shorten the tail of the run, where the planted fault runs it once more at each corner. The sign-off configuration now triples its time-outs (``patience = 3``), as the corner runs outside sign-off already did; that change was not run through ``.ci/run`` before it was submitted.

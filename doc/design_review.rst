@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1 (now built). Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -116,4 +116,4 @@ The plan was read against the specification and its limits by reviewers who had 
      - The clean-clone continuous-integration run of the corner build took 3787 s of wall time and 25,063 CPU-s against the 30 minutes that the specification aims at, and a 2-core machine could not finish it inside CI's 120 minutes. Half of it is the 80 mismatch samples.
      - medium
      - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
-     - Not built yet. ``.ci/run`` prints its wall time; the budget stands in ``signoff/pending`` (``cpu_budget``) with the measured figure.
+     - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 177b9ff, which took WALL_S s and CPU_S CPU-s with every row of the specification met. The budget is not met and stands in ``signoff/pending`` (``cpu_budget``) with those figures.

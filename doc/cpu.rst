@@ -3,7 +3,140 @@ Simulation time
 
 Each ngspice run is one single-threaded process. ``.ci/run`` prints its wall time and the CPU time of every process that it ran (user and system, from the shell's ``times``), and ``python3 scripts/run_times.py build/signoff/benhold`` gives the time of each run in a sign-off folder, from its oldest to its newest file, grouped by bench and corner. The OTA is extracted from its layout in every stage bench.
 
-CLEAN_CLONE_RUN
+The clean-clone run
+-------------------
+
+``bash .ci/run`` in a clean clone of commit 8cf9475 with an empty HOME, on 2026-12-22, on the 8-core build machine with nothing else running, took 5214 s of wall time (86.9 minutes) and 34,548 s of CPU, against the 30 minutes and 14,000 CPU-s that the specification aims at. Every row of the specification was met. The table gives each bench's runs in its sign-off configuration (``scripts/run_times.py``): the mean and the total of the time from the oldest to the newest file of each run. With eight single-threaded runs at a time on eight cores, a run takes up to about 1.7 times the time that it takes on an idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Runs
+     - Mean, s
+     - Total, s
+   * - faults/cs_unit_length_typo
+     - 1
+     - 600
+     - 600
+   * - faults/flash_lower_taps_copied
+     - 1
+     - 195
+     - 195
+   * - faults/p2e_driver_from_late_phase
+     - 1
+     - 110
+     - 110
+   * - spec/caps/typical
+     - 30
+     - 0
+     - 10
+   * - spec/comparator/fast
+     - 30
+     - 26
+     - 790
+   * - spec/comparator/slow
+     - 30
+     - 31
+     - 923
+   * - spec/comparator/typical
+     - 30
+     - 33
+     - 997
+   * - spec/flash/fast
+     - 1
+     - 124
+     - 124
+   * - spec/flash/slow
+     - 1
+     - 133
+     - 133
+   * - spec/flash/typical
+     - 1
+     - 118
+     - 118
+   * - spec/mismatch/slow
+     - 40
+     - 189
+     - 7547
+   * - spec/mismatch/slow_temp_0
+     - 40
+     - 179
+     - 7146
+   * - spec/model/fast
+     - 1
+     - 376
+     - 376
+   * - spec/model/slow
+     - 1
+     - 440
+     - 440
+   * - spec/model/typical
+     - 1
+     - 422
+     - 422
+   * - spec/ota_loop/fast
+     - 1
+     - 30
+     - 30
+   * - spec/ota_loop/slow
+     - 21
+     - 41
+     - 852
+   * - spec/ota_loop/typical
+     - 1
+     - 19
+     - 19
+   * - spec/phase_gen/fast
+     - 1
+     - 68
+     - 68
+   * - spec/phase_gen/slow
+     - 1
+     - 73
+     - 73
+   * - spec/phase_gen/typical
+     - 1
+     - 75
+     - 75
+   * - spec/ramp/fast
+     - 1
+     - 1229
+     - 1229
+   * - spec/ramp/slow
+     - 1
+     - 1419
+     - 1419
+   * - spec/ramp/typical
+     - 1
+     - 1376
+     - 1376
+   * - spec/sine/fast
+     - 1
+     - 2015
+     - 2015
+   * - spec/sine/slow
+     - 1
+     - 2164
+     - 2164
+   * - spec/sine/typical
+     - 1
+     - 2059
+     - 2059
+   * - spec/startup/fast
+     - 1
+     - 620
+     - 620
+   * - spec/startup/slow
+     - 1
+     - 668
+     - 668
+   * - spec/startup/typical
+     - 1
+     - 652
+     - 652
+
+The sign-off runs its benches in the order of the specification's rows, so the ramp and the 80 mismatch samples go first and the three sines start when the last mismatch sample has been handed out. The sines then set the end of the stage configuration (4536 s), and the three planted faults run after it, side by side (601 s), each a single line in the table. The ramp at typical and 7 of the 80 mismatch samples found their operating point only in ngspice's transient fallback, which sign-off notes, and took no longer than the others (see the note on the settled start). The whole is well over the budget, and ``cpu_budget`` stays in ``signoff/pending``.
 
 Records and bench changes
 -------------------------
@@ -38,10 +171,10 @@ A stage conversion costs the same in every record, so the records were made shor
      - ``comparator`` at typical, 30 samples
      - Offset sigma 3.2786 mV, mean 0.5806 mV, decision time 0.60980 ns, kickback 0.52397 mV differential and 4.93461 mV common mode. 37,236 Newton iterations a sample.
      - Offset sigma 3.2789 mV, mean 0.5820 mV, decision time 0.60984 ns, kickback 0.52398 and 4.93461 mV. 34,146 iterations a sample (8 % less).
-   * - KLU in place of Sparse in every stage transient (``benches/solver.inc``)
+   * - KLU in place of Sparse in every stage transient, tried and not taken
      - The 9-conversion trim record at slow, code 3, as a deck, side by side
      - 6849 timepoints, 267 s.
-     - 6838 timepoints, every conversion the same within 0.02 mV, and within 0.001 mV once settled. 243 s (9 % less).
+     - 6838 timepoints, every conversion the same within 0.02 mV, and within 0.001 mV once settled. 243 s (9 % less). But in a clean-clone run with KLU the model record at typical (settled start, code 3) failed gmin and source stepping in its operating point and had run for 17 minutes in ngspice's transient operating point when the run was stopped, where Sparse converged in gmin stepping in 45 s. The stage transients keep Sparse.
 
 The accuracy taken for each figure is 0.02 mV for the residue, offset and hold errors (2 % of the residue limit), 0.3 mV for the common mode at the residue instant (read on the edge of P2E, where it falls by about 0.27 mV a picosecond), 0.1 mV for the common mode at the strobe, the step for the decision error, which the 10 mV ramp steps bound well inside 60 mV, and identical decisions. The offset sigma of 30 samples carries a sampling error of about 0.43 mV, and each sample's offset moves by at most half a bisection step.
 
@@ -49,9 +182,9 @@ The outputs are shorted in p1, so the hold starts from zero in every conversion.
 
 Read at slow after the settled start, the ramp's first read conversion (-0.49 V) meets every row: residue error 0.03 mV after the record's offset, hold error 0.31 mV, D = -1, and the common mode 1.8 mV off VCM at the strobe and 3.8 mV at the residue instant, the largest of the record there.
 
-The lighter next-stage load was compared at slow, as above. It was also run at typical and fast on the nominal mismatch die (6 conversions, beside the same run with the bootstrapped load): at fast the residue and hold errors moved by at most 0.009 mV and the common mode by 0.07 to 0.16 mV at the strobe and the residue instant, so its fit at slow holds at fast within 0.2 mV of common mode. Its constants were fitted at slow alone.
+The lighter next-stage load was compared at slow, as above, and its constants were fitted there alone. At fast it was run once more on the nominal mismatch die (6 conversions, beside the same run with the bootstrapped load, both with KLU): the residue and hold errors moved by at most 0.009 mV and the common mode by 0.07 to 0.16 mV at the strobe and the residue instant, every decision the same. The same pair at typical gave no comparison, because the run with the bootstrapped load stuck in its operating point (see the note on the settled start).
 
-Two further options were measured and not taken. Eight bisection steps in the comparator bench read the same offset sigma (3.2853 mV), but the decision-time runs take their 1 mV overdrive from the trip point, and the decision time then moved by up to 6 ps at typical and 23 ps at slow. Skipping the first Newton iteration of the operating point, or a fixed gmin ladder in place of the dynamic one, saved at most 4 s of the 17 s that each stage operating point takes, or failed to converge.
+Besides KLU, two further options were measured and not taken. Eight bisection steps in the comparator bench read the same offset sigma (3.2853 mV), but the decision-time runs take their 1 mV overdrive from the trip point, and the decision time then moved by up to 6 ps at typical and 23 ps at slow. Skipping the first Newton iteration of the operating point, or a fixed gmin ladder in place of the dynamic one, saved at most 4 s of the 17 s that each stage operating point takes, or failed to converge.
 
 Earlier runs
 ------------

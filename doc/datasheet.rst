@@ -162,7 +162,7 @@ Each of the 40 mismatch dice of ss was searched the same way, and every one trim
 Performance
 -----------
 
-Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of commit 6816a43 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and stage benches are those of this datasheet. The model rows come from the model bench at the three corners (``make model-spectra`` on commit ebe6c28), and the phase-generator rows from the ``phase_gen`` bench that the model bench runs. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
+Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 8cf9475 on 2026-12-22 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and benches are those of this datasheet. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
 
 .. list-table::
    :header-rows: 1
@@ -175,27 +175,27 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
      - Source
    * - Residue error, ramp, after up to 20 mV of offset is removed
      - ≤ 1.0 mV
-     - 0.28 mV
-     - 0.50 mV
-     - 0.35 mV
+     - 0.27 mV
+     - 0.49 mV
+     - 0.33 mV
      - schematic, OTA extracted
    * - Decision error, ramp, input-referred
      - ≤ 60 mV
-     - 5 mV
-     - 5 mV
-     - 5 mV
+     - 10 mV
+     - 10 mV
+     - 10 mV
      - schematic, OTA extracted
    * - Residue error from the tenth conversion after power-up
      - ≤ 1.0 mV
      - 0.24 mV
-     - 0.47 mV
+     - 0.46 mV
      - 0.28 mV
      - schematic, OTA extracted
    * - SFDR of the held output at the strobe, 12.03125 MHz, 64 samples
      - ≥ 64 dB
-     - 98.6 dB
-     - 78.9 dB
-     - 102.0 dB
+     - 99.3 dB
+     - 79.1 dB
+     - 102.7 dB
      - schematic, OTA extracted
    * - Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code
      - ≥ 38 of 40
@@ -218,7 +218,7 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
    * - Sigma of the common mode at the strobe under mismatch, 0 C
      - ≤ 5 mV
      - 
-     - 2.76 mV
+     - 2.74 mV
      - 
      - schematic, OTA extracted
    * - OTA DC gain at the swing edge
@@ -273,13 +273,13 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
      - ≤ 15 mV
      - 6.3 and 5.9 mV
      - 4.2 and 4.1 mV
-     - 7.4 and 7.0 mV
+     - 7.6 and 7.2 mV
      - schematic, OTA extracted
    * - Output common mode at the residue instant, ramp and sine
      - ≤ 10 mV
-     - 4.7 and 2.8 mV
-     - 6.1 and 4.3 mV
-     - 2.8 and 2.8 mV
+     - 2.9 and 2.6 mV
+     - 4.0 and 3.6 mV
+     - 2.9 and 2.9 mV
      - schematic, OTA extracted
    * - Flash threshold error, common mode at VCM and VCM ± 30 mV
      - ≤ 10 mV
@@ -290,7 +290,7 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
    * - Comparator offset sigma behind the threshold capacitors, 30 samples
      - ≤ 6 mV
      - 3.28 mV
-     - 3.20 mV
+     - 3.19 mV
      - 3.27 mV
      - schematic
    * - Cs/Cf sigma over mean, 30 samples
@@ -307,7 +307,7 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
      - schematic
    * - P2E lead on the feedback capacitor's opening
      - ≥ 0.3 ns
-     - 0.66 ns
+     - 0.65 ns
      - 1.19 ns
      - 0.43 ns
      - schematic
@@ -319,21 +319,21 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
      - schematic
    * - Power while converting
      - ≤ 3.0 mW
-     - 1.85 mW
+     - 1.84 mW
      - 
      - 
      - schematic, OTA extracted
    * - Model residue error against the transistors' (agreement)
      - ≤ 0.3 mV
-     - 0.002 mV
-     - 0.121 mV
-     - 0.043 mV
+     - 0.003 mV
+     - 0.113 mV
+     - 0.031 mV
      - model and schematic, OTA extracted
    * - Largest per-conversion difference of the two residue errors
      - ≤ 0.3 mV
-     - 0.032 mV
-     - 0.121 mV
-     - 0.081 mV
+     - 0.015 mV
+     - 0.113 mV
+     - 0.059 mV
      - model and schematic, OTA extracted
    * - Model residue error
      - ≤ 1.0 mV
@@ -344,8 +344,8 @@ Runs: the transistor figures come from ``bash .ci/run`` in a clean clone of comm
    * - Transistor residue error on the model's record
      - 
      - 0.27 mV
-     - 0.50 mV
-     - 0.34 mV
+     - 0.49 mV
+     - 0.33 mV
      - schematic, OTA extracted
    * - Model SNDR, 1024 samples at 12.04 MHz, noise estimate included (stretch)
      - ≥ 57 dB
@@ -861,7 +861,7 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
    * - Item
      - Reason
    * - ``cpu_budget``
-     - A 68-conversion stage transient with the extracted OTA takes about 1250 s of CPU, against the 5 CPU-minutes that "Benhold stage 1 architecture", section "Budgets", gives a 64-conversion one, and the whole continuous-integration run takes about an hour or more on 8 cores, against 30 minutes. Three attempts are recorded.
+     - The clean-clone continuous-integration run of commit 8cf9475 took 5214 s of wall time and 34,548 s of CPU on the 8-core build machine, against 30 minutes and 14,000 CPU-s. A stage conversion costs about 18 s of an idle core, and the 80 mismatch samples take about half of the run. Four attempts are recorded.
    * - ``ends_ota_gain``
      - At 1.62 V, 85 C the OTA gain at the swing edge is 58.1 to 63.0 dB at the five processes, and 68.9 dB at fs, 1.98 V, 85 C, against 70 dB. The least VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C and 60.8 mV at fs, 1.98 V, 85 C, against 100 mV. Three attempts are recorded, the best 68.9 dB. The stage record meets every limit at every end.
    * - ``crossed_ota_gain``

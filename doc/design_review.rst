@@ -116,4 +116,4 @@ The plan was read against the specification and its limits by reviewers who had 
      - The clean-clone continuous-integration run of the corner build took 3787 s of wall time and 25,063 CPU-s against the 30 minutes that the specification aims at, and a 2-core machine could not finish it inside CI's 120 minutes. Half of it is the 80 mismatch samples.
      - medium
      - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
-     - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 177b9ff, which took WALL_S s and CPU_S CPU-s with every row of the specification met. The budget is not met and stands in ``signoff/pending`` (``cpu_budget``) with those figures.
+     - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 8cf9475, which took 5214 s and 34,548 CPU-s with every row of the specification met. The budget is not met and stands in ``signoff/pending`` (``cpu_budget``) with those figures.

@@ -3,8 +3,9 @@
 
   run_times.py FOLDER   one line for each bench and corner: runs, mean and total seconds
 
-A run's time is from the oldest to the newest file in its folder, which is the time of its one
-single-threaded simulator, so on a machine with a core for each run it is also its CPU time.
+A run's time is from the oldest to the newest file in its folder. That is the CPU time of its one
+single-threaded simulator on a machine with a core for each run; the model bench runs two at a time
+for part of its run.
 """
 
 import os
@@ -16,21 +17,23 @@ SAMPLE = re.compile(r"_sample_\d+$")
 
 
 def run_folders(top):
-    for folder, _, files in os.walk(top):
+    """Folders of single runs; the block benches inside a command bench's folder count as its own."""
+    for folder, subfolders, files in os.walk(top):
         if "run.log" in files or "command.log" in files:
-            yield folder, files
+            subfolders.clear()
+            yield folder
 
 
-def span(folder, files):
-    times = [os.path.getmtime(os.path.join(folder, name)) for name in files]
+def span(folder):
+    times = [os.path.getmtime(os.path.join(base, name)) for base, _, names in os.walk(folder) for name in names]
     return max(times) - min(times)
 
 
 def main(top):
     groups = defaultdict(list)
-    for folder, files in run_folders(top):
+    for folder in run_folders(top):
         key = SAMPLE.sub("", os.path.relpath(folder, top))
-        groups[key].append(span(folder, files))
+        groups[key].append(span(folder))
     if not groups:
         raise SystemExit(f"{top}: no run folders")
 

@@ -36,7 +36,8 @@ xdut vdd 0 inp inn outp outn vrefp vrefn vcm vcmx ibias clk trim0 trim1 trim2
 * The top-plate switches are the main devices of the next stage's bootstrapped switches (w=6),
 * with behavioural gates and boost charge fitted to that switch at ss, 1.62 V, -40 C. At the slow
 * corner this load gave the same ramp figures as the four bootstrapped switches and their clock
-* inverter, with 4 of their 38 transistors. It was not compared at the typical or fast corner.
+* inverter, with 4 of their 38 transistors. At fast, on one 6-conversion record, the residue and hold
+* moved by at most 0.009 mV and the common mode by at most 0.16 mV. Typical was not compared.
 
 * Load P2 as the switches' clock inputs
 cnsclkload p2 0 5.4f

@@ -24,7 +24,8 @@ def record_stop(levels, warmup=stimuli.WARMUP):
 def stage_deck(title, root, stimulus, stop, runs, settled=True):
     """Deck converting `stimulus` once for each (trim code, raw file) in runs, in one ngspice process.
 
-    The header and netlist come from signoff, so the mismatch sample holds across the runs. A settled
+    The first code is the deck's own .param, and each later one is set by alterparam and reset. The
+    header and netlist come from signoff, so the mismatch sample holds across the runs. A settled
     deck starts with the common-mode loop settled; the trim search starts from the bare operating point.
     """
     lines = [
@@ -37,14 +38,17 @@ def stage_deck(title, root, stimulus, stop, runs, settled=True):
         f".include {root}/benches/supply.inc",
         f".include {root}/benches/stage_fixture.inc",
         f".include {root}/benches/stimuli/{stimulus}.inc",
-        *([f".include {root}/benches/settled_start.inc"] if settled else []),
+        *([f".include {root}/benches/settled_start.inc", f".include {root}/benches/stage_start.inc"]
+          if settled else []),
         SAVED,
         ".control",
         "set filetype=binary",
     ]
-    for code, raw in runs:
-        lines += [f"alterparam trim_code={code}", "reset", f"tran 1n {stop:.4e}", f"write {raw}",
-                  "destroy all"]
+    # Expand the netlist again only where the code changes, because each reset costs a whole expansion
+    for index, (code, raw) in enumerate(runs):
+        if index:
+            lines += [f"alterparam trim_code={code}", "reset"]
+        lines += [f"tran 1n {stop:.4e}", f"write {raw}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

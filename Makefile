@@ -12,7 +12,7 @@ SHELL := /bin/bash
 PROCESSES := tt27,ss27,ff27,sf27,fs27
 CROSSED := ss_high_supply_cold,ff_low_supply_hot,sf_low_supply_cold,sf_high_supply_hot,fs_low_supply_cold,fs_high_supply_hot,ss_passives_low,ff_passives_high
 
-.PHONY: all install stimuli tables layout ramp sine bench model model-spectra plots trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
+.PHONY: all install stimuli tables layout ramp sine bench model model-spectra model-if plots trim trim-processes trim-seeds trim-judge windows ends crossed test check clean
 
 all: stimuli
 
@@ -57,6 +57,16 @@ model-spectra: stimuli layout trim/codes.spice
 	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow,fast -j 3 --out build/model-spectra
 	$(PYTHON) -m benhold.model_spectra build/model-spectra/spec/model/typical build/model-spectra/spec/model/slow \
 	    build/model-spectra/spec/model/fast | tee build/model-spectra.log
+
+# The model and the transistors on a 69.84 MHz sine at the three corners: each side's gain, delay and
+# residual after the fit, and the largest per-conversion difference of their residues
+MODEL_IF ?= build/model-if
+
+model-if: stimuli layout trim/codes.spice
+	mkdir -p $(MODEL_IF)
+	$(SIGNOFF) sim $(CONFIG) model_if --corner typical,slow,fast -j 3 --out $(MODEL_IF)
+	$(PYTHON) -m benhold.model_if $(MODEL_IF)/spec/model_if/typical $(MODEL_IF)/spec/model_if/slow \
+	    $(MODEL_IF)/spec/model_if/fast | tee $(MODEL_IF).log
 
 # Datasheet plots in doc/: the stage and the model at typical, the phase generator and the OTA loop at
 # three corners

@@ -173,3 +173,48 @@ def fit_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=40):
             low = left
     tau = 0.5 * (low + high)
     return float(tau), residue_errors(source(times - tau), vres, code, vref)
+
+
+def fit_gain_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=40):
+    """Input gain g, delay tau and offset that fit the residue best in the least-squares sense.
+
+    The residue of conversion k is taken as 2 g source(times[k] - tau) - D_k vref plus the offset.
+    Returns (g, tau, offset, per-conversion errors left after the fit).
+    """
+    times = _vector("times", times)
+    vres = _vector("vres", vres, times.size)
+    code = _decisions("code", code, times.size, (-1, 0, 1))
+    if not vref > 0:
+        raise MeasureError("vref must be positive")
+    if times.size < 4:
+        raise MeasureError("too few conversions to fit a gain, a delay and an offset")
+    target = vres + code * vref
+
+    def solve(tau):
+        doubled = 2.0 * _vector("source", source(times - tau), times.size)
+        matrix = np.column_stack([doubled, np.ones(times.size)])
+        (gain, offset), _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+        if rank < 2:
+            raise MeasureError("the source gives no signal at the sampling instants")
+        return gain, offset, target - gain * doubled - offset
+
+    def spread(tau):
+        return float(np.sum(solve(tau)[2] ** 2))
+
+    # Coarse grid, then a golden-section search around its best point
+    candidates = np.linspace(-span, span, grid)
+    values = [spread(tau) for tau in candidates]
+    best = int(np.argmin(values))
+    low = candidates[max(best - 1, 0)]
+    high = candidates[min(best + 1, grid - 1)]
+    ratio = (np.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(refine):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if spread(left) < spread(right):
+            high = right
+        else:
+            low = left
+    tau = 0.5 * (low + high)
+    gain, offset, errors = solve(tau)
+    return float(gain), float(tau), float(offset), errors

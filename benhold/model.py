@@ -14,7 +14,8 @@ from .mismatch import recorded_code
 from .rawfile import read_raw
 
 # Block benches the model takes its parameters from, in the order they run
-BLOCKS = ["ota_loop", "caps", "sampling", "switches", "noise", "comparator", "phase_gen", "ota_step", "flash"]
+BLOCKS = ["ota_loop", "caps", "sampling", "sampling_delay", "switches", "noise", "comparator", "phase_gen",
+          "ota_step", "flash"]
 SOURCE_RESISTANCE = 25.0
 # The sampling bench loads each summing node with 0.25 pF for the OTA input and 5 fF of wire
 SAMPLING_LOAD = 0.255e-12
@@ -23,6 +24,8 @@ REFERENCE_RESISTANCE = 10.0
 # each 100 ns period, and the bench times the edges of period 1
 CLOCK_RISE = 5.05e-9
 PERIOD = stimuli.PERIOD
+# Input ramp of the sampling delay bench
+RAMP = (154e-9, 160e-9)
 STEP_PS = 20.0
 # Model sine for the SNDR: an odd number of cycles in 1024 samples, near 12 MHz, with the noise
 # estimate added
@@ -125,6 +128,26 @@ def settling_tail(path, step=10e-9, window=(15e-9, 30e-9)):
     return float(np.exp(intercept)), float(-1.0 / slope)
 
 
+def turn_off(figures, tau_input):
+    """Time from the half-swing fall of p1e to the opening of the bottom-plate switch.
+
+    The sampling delay bench gives the input network's whole delay from the p1e fall, which is the
+    network's time constant less this time. It is negative where the switch opens before p1e crosses
+    half the supply, as it does at slow.
+    """
+    fall = 1e-9 * need(figures, "sampling_delay", "p1e_fall_ns") + CLOCK_RISE + PERIOD
+    if not RAMP[0] + 1e-9 <= fall <= RAMP[1] - 1e-9:
+        raise measure.MeasureError(f"block bench sampling_delay: p1e falls at {1e9 * fall:.2f} ns, too near "
+                                   "the ends of its ramp")
+    delay = tau_input - 1e-12 * need(figures, "sampling_delay", "sampling_delay_ps")
+
+    # The testbench moves the input for 200 ps after p1e falls
+    if delay > 180e-12:
+        raise measure.MeasureError(f"the bottom plates open {1e12 * delay:.0f} ps after p1e falls, later than "
+                                   "the model's input moves")
+    return delay
+
+
 def parameters(figures, folder):
     """Model parameters from the block benches' figures."""
     def get(bench, name):
@@ -146,18 +169,20 @@ def parameters(figures, folder):
     injection_scale = -(cs + cf + SAMPLING_LOAD) / (cs + cf)
     transfer = transfer_fit(os.path.join(folder, "ota_loop", "transfer.txt"))
     tail_share, tail_tau = settling_tail(os.path.join(folder, "ota_step", "step.txt"))
+    tau_input = (SOURCE_RESISTANCE + get("switches", "ron_bottom_ohm")) * (cs + cf) + ron_switch * cf
     values = {
         "PI": np.pi,
         "STEP_PS": STEP_PS,
         "VREF": stimuli.VREF,
         "TRACK_START_S": get("phase_gen", "p1_rise") - start,
-        "SAMPLE_S": get("phase_gen", "p1e_fall") - start,
+        "SAMPLE_S": 1e-9 * get("sampling_delay", "p1e_fall_ns"),
+        "TURN_OFF_S": turn_off(figures, tau_input),
         "AMPLIFY_START_S": get("phase_gen", "p2_rise") - start,
         "HOLD_DELAY_S": 1e-9 * get("phase_gen", "dt_ns"),
         "DECISION_DELAY_S": 1e-9 * get("phase_gen", "t_dec_ns"),
         "READ_S": get("phase_gen", "p2e_fall") - CLOCK_RISE,
         "AMPLIFY_END_S": get("phase_gen", "p2_fall") - CLOCK_RISE,
-        "TAU_INPUT_S": (SOURCE_RESISTANCE + get("switches", "ron_bottom_ohm")) * (cs + cf) + ron_switch * cf,
+        "TAU_INPUT_S": tau_input,
         "INJECTION_OFFSET_V": injection_scale * 1e-3 * get("sampling", "injection_mean_mv"),
         "INJECTION_GAIN": injection_scale * get("sampling", "injection_slope"),
         "CS_OVER_CF": get("caps", "ratio"),
@@ -208,7 +233,8 @@ def compile_model(folder, root):
 
 
 def run_model(program, folder, name, arguments):
-    """Run the compiled model; returns (sampled input, held, residue, dhi, dlo, code) per conversion."""
+    """Run the compiled model; returns (sampling instant, sampled input, held, residue, dhi, dlo, code) per
+    conversion."""
     out = os.path.join(folder, f"{name}.txt")
     result = subprocess.run(["vvp", "-n", program, f"+out={out}"] + arguments, cwd=folder,
                             capture_output=True, text=True)
@@ -217,10 +243,10 @@ def run_model(program, folder, name, arguments):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise RuntimeError(f"the model failed on {name}; see {name}.log")
     data = np.loadtxt(out, ndmin=2)
-    if data.shape[1] != 7:
-        raise measure.MeasureError(f"{out}: expected 7 columns")
-    return {"vin": data[:, 1], "vhold": data[:, 2], "vres": data[:, 3],
-            "dhi": data[:, 4].astype(int), "dlo": data[:, 5].astype(int), "code": data[:, 6].astype(int)}
+    if data.shape[1] != 8:
+        raise measure.MeasureError(f"{out}: expected 8 columns")
+    return {"sample_time": data[:, 1], "vin": data[:, 2], "vhold": data[:, 3], "vres": data[:, 4],
+            "dhi": data[:, 5].astype(int), "dlo": data[:, 6].astype(int), "code": data[:, 7].astype(int)}
 
 
 def residue_figures(records):

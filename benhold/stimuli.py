@@ -24,6 +24,13 @@ SINE_FREQUENCY = SINE_CYCLES / (SINE_SAMPLES * PERIOD)
 SINE_AMPLITUDE = 0.49
 SINE_DELAY = 0.0
 
+# IF sine that the model and the transistors both convert: 447 cycles in 64 conversions, near
+# 69.84 MHz, whose samples step slowly through one alias period
+IF_CYCLES = 447
+IF_SAMPLES = 64
+IF_FREQUENCY = IF_CYCLES / (IF_SAMPLES * PERIOD)
+IF_AMPLITUDE = 0.49
+
 
 def ramp_levels():
     """Rising staircase of 40 levels: 10 mV steps over 65 to 185 mV each side, 14 more levels spread over the rest."""
@@ -70,11 +77,16 @@ def record_stop(conversions):
     return sampling_time(conversions - 1) + 0.5 * PERIOD + 6e-9
 
 
-def sine_source(times):
+def sine_source(times, frequency=SINE_FREQUENCY, amplitude=SINE_AMPLITUDE):
     """Differential sine at the source, before the source impedance."""
     times = np.asarray(times, dtype=float)
-    phase = 2.0 * np.pi * SINE_FREQUENCY * (times - SINE_DELAY)
-    return np.where(times >= SINE_DELAY, SINE_AMPLITUDE * np.sin(phase), 0.0)
+    phase = 2.0 * np.pi * frequency * (times - SINE_DELAY)
+    return np.where(times >= SINE_DELAY, amplitude * np.sin(phase), 0.0)
+
+
+def if_source(times):
+    """Differential IF sine at the source."""
+    return sine_source(times, IF_FREQUENCY, IF_AMPLITUDE)
 
 
 def staircase_pwl(levels, warmup=WARMUP, edge=1e-9, lead=None):

@@ -6,7 +6,9 @@ module benhold_tb;
   import benhold_parameters::*;
 
   localparam real PERIOD_S = 100.0e-9;
-  localparam real CLOCK_DELAY_S = 5.0e-9;
+  // The benches' clock starts its 100 ps edge at 5 ns, and every phase time is measured from its
+  // half-swing crossing 50 ps later, so the model's edge is placed there to sample the sine on time.
+  localparam real CLOCK_DELAY_S = 5.05e-9;
   // Staircase levels change this long into the amplify phase, as in the transistor benches
   localparam real LEVEL_CHANGE_S = 20.0e-9;
 
@@ -21,7 +23,7 @@ module benhold_tb;
 
   string levels_file, out_file;
   real levels[$];
-  real level, frequency, amplitude, sampled, held, residue;
+  real level, frequency, amplitude, sampled, sampled_time, held, residue;
   logic high, low;
   integer conversions, handle, out, count, done;
 
@@ -61,11 +63,16 @@ module benhold_tb;
         $fatal(1, "benhold_tb: give +levels=FILE, or +frequency, +amplitude and +conversions");
       $display("benhold_tb: %0d conversions of a %g V sine at %g Hz", conversions, amplitude, frequency);
       // Move the input only while the plates track it
-      // Its steps fall half a step between the sampler's, so that no two land at the same instant.
+      // It keeps moving for ten steps after p1e falls, as the bottom-plate switch can open up to that
+      // much later. Its steps fall half a step after the phase edges, so that none lands on one.
       forever begin
         @(posedge track);
         #(STEP_PS / 2.0);
         while (track) begin
+          vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-12);
+          #(STEP_PS);
+        end
+        repeat (10) begin
           vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1.0e-12);
           #(STEP_PS);
         end
@@ -75,7 +82,10 @@ module benhold_tb;
 
   // Record each conversion when P2E falls
   initial count = 0;
-  always @(negedge track) sampled = vin;
+  always @(negedge track) begin
+    sampled = vin;
+    sampled_time = $realtime * 1.0e-12;
+  end
   always @(posedge strobe) held = vout;
   // The back end latches its code on the same edge, so its code is taken a picosecond later
   always @(negedge read) begin
@@ -83,7 +93,8 @@ module benhold_tb;
     high = dhi;
     low = dlo;
     #1;
-    $fdisplay(out, "%0d %.9e %.9e %.9e %0d %0d %0d", count, sampled, held, residue, high, low, code);
+    $fdisplay(out, "%0d %.12e %.9e %.9e %.9e %0d %0d %0d", count, sampled_time, sampled, held, residue, high, low,
+              code);
     count++;
     if (count == conversions) begin
       $fclose(out);

@@ -25,15 +25,14 @@ def staircase(name, levels, warmup=stimuli.WARMUP, lead=None):
     print(f"wrote {path}: {conversions} conversions")
 
 
-def sine():
-    conversions = stimuli.SINE_SAMPLES + stimuli.WARMUP
+def sine(name, samples, frequency, amplitude):
+    conversions = samples + stimuli.WARMUP
     stop = stimuli.record_stop(conversions)
     lines = [HEADER, f".param conversions={conversions} tstop={stop:.4e}\n"]
     for side, sign in (("p", 1), ("n", -1)):
-        amplitude = sign * stimuli.SINE_AMPLITUDE / 2
-        lines.append(f"vs{side} src_{side} 0 sin({stimuli.VCM} {amplitude:.6f} {stimuli.SINE_FREQUENCY:.8e} "
+        lines.append(f"vs{side} src_{side} 0 sin({stimuli.VCM} {sign * amplitude / 2:.6f} {frequency:.8e} "
                      f"{stimuli.SINE_DELAY:.4e} 0)\n")
-    path = os.path.join(FOLDER, "sine.inc")
+    path = os.path.join(FOLDER, f"{name}.inc")
     with open(path, "w") as handle:
         handle.writelines(lines)
     print(f"wrote {path}: {conversions} conversions")
@@ -46,4 +45,5 @@ if __name__ == "__main__":
     staircase("mismatch", stimuli.mismatch_levels(), lead=stimuli.MISMATCH_LEAD)
     staircase("model", stimuli.model_levels())
     staircase("startup", stimuli.trim_levels(), warmup=stimuli.STARTUP_SETTLE)
-    sine()
+    sine("sine", stimuli.SINE_SAMPLES, stimuli.SINE_FREQUENCY, stimuli.SINE_AMPLITUDE)
+    sine("model_if", stimuli.IF_SAMPLES, stimuli.IF_FREQUENCY, stimuli.IF_AMPLITUDE)

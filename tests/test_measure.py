@@ -151,3 +151,42 @@ def test_sfdr_picks_the_largest_spur_in_both_orders(levels):
     third, fifth = (10 ** (level / 20) for level in levels)
     signal = np.sin(phase) + third * np.sin(3 * phase) + fifth * np.sin(5 * phase)
     assert measure.sfdr_db(signal, 13) == pytest.approx(70.0, abs=0.01)
+
+
+def if_record(gain, delay, offset=0.002):
+    times = stimuli.sampling_time(np.arange(stimuli.IF_SAMPLES))
+    vin = gain * stimuli.if_source(times - delay)
+    code = ideal_code(vin)
+    return times, 2 * vin - code * VREF + offset, code
+
+
+@pytest.mark.parametrize("gain, delay", [(0.996, 180e-12), (0.5, -180e-12), (1.0, 0.0)])
+def test_fit_gain_delay_recovers_a_known_gain_and_delay(gain, delay):
+    times, vres, code = if_record(gain, delay)
+    fitted_gain, tau, offset, errors = measure.fit_gain_delay(times, vres, code, VREF, stimuli.if_source)
+    assert fitted_gain == pytest.approx(gain, abs=1e-5)
+    assert tau == pytest.approx(delay, abs=0.2e-12)
+    assert offset == pytest.approx(0.002, abs=1e-6)
+    assert np.max(np.abs(errors)) < 2e-6
+
+
+def test_fit_gain_delay_leaves_a_reference_error_in_the_residual():
+    times, vres, code = if_record(0.998, 150e-12, offset=0.0)
+    vres = vres - code * 0.001
+    _, tau, _, errors = measure.fit_gain_delay(times, vres, code, VREF, stimuli.if_source)
+    assert tau == pytest.approx(150e-12, abs=20e-12)
+    assert 0.0003 < np.max(np.abs(errors)) < 0.0012
+
+
+def test_fit_gain_delay_fails_on_bad_records():
+    times, vres, code = if_record(1.0, 100e-12)
+    with pytest.raises(MeasureError):
+        measure.fit_gain_delay(times, vres[:-1], code, VREF, stimuli.if_source)
+    garbled = vres.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_gain_delay(times, garbled, code, VREF, stimuli.if_source)
+    with pytest.raises(MeasureError):
+        measure.fit_gain_delay(times, vres, code, VREF, lambda t: np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        measure.fit_gain_delay(times, vres, code + 2, VREF, stimuli.if_source)

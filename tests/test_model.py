@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from benhold import model, stimuli
+from benhold import measure, model, stimuli
 from benhold.measure import MeasureError
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -27,7 +27,7 @@ def records(vin, errors, offset=0.0):
 def parameters(gain=None, cs_over_cf=1.0, beta=0.5):
     return {
         "PI": np.pi, "STEP_PS": 20.0, "VREF": VREF,
-        "TRACK_START_S": 3e-9, "SAMPLE_S": 51e-9, "AMPLIFY_START_S": 53e-9, "HOLD_DELAY_S": 19e-9,
+        "TRACK_START_S": 3e-9, "SAMPLE_S": 51e-9, "TURN_OFF_S": 0.0, "AMPLIFY_START_S": 53e-9, "HOLD_DELAY_S": 19e-9,
         "DECISION_DELAY_S": 1.5e-9, "READ_S": 101e-9, "AMPLIFY_END_S": 102e-9,
         "TAU_INPUT_S": 100e-12, "INJECTION_OFFSET_V": 0.0, "INJECTION_GAIN": 0.0,
         "CS_OVER_CF": cs_over_cf, "TAU_REFERENCE_S": 50e-12, "VREF_DAC": VREF,
@@ -204,3 +204,43 @@ def test_linearity_of_a_known_histogram():
     assert model_spectra.linearity(missing)["missing_codes"] == 1
     with pytest.raises(MeasureError):
         model_spectra.linearity(np.arange(1024))
+
+
+def delay_figures(sampling_delay_ps, fall_ns=52.0):
+    return {"sampling_delay": {"sampling_delay_ps": sampling_delay_ps, "p1e_fall_ns": fall_ns}}
+
+
+@pytest.mark.parametrize("sampling_delay_ps, expected_ps", [(200.0, -60.0), (80.0, 60.0), (140.0, 0.0)])
+def test_turn_off_from_the_sampling_delay(sampling_delay_ps, expected_ps):
+    delay = model.turn_off(delay_figures(sampling_delay_ps), 140e-12)
+    assert delay == pytest.approx(1e-12 * expected_ps, abs=1e-15)
+
+
+def test_turn_off_fails_on_bad_figures():
+    figures = delay_figures(200.0)
+    del figures["sampling_delay"]["p1e_fall_ns"]
+    with pytest.raises(MeasureError):
+        model.turn_off(figures, 140e-12)
+    with pytest.raises(MeasureError):
+        model.turn_off(delay_figures(200.0, fall_ns=54.5), 140e-12)
+    with pytest.raises(MeasureError):
+        model.turn_off(delay_figures(-50.0), 140e-12)
+
+
+@pytest.mark.parametrize("turn_off_ps", [-50.0, 40.0])
+def test_model_delay_and_gain_on_the_if_sine(tmp_path, turn_off_ps):
+    values = parameters(gain=1e6)
+    values["TURN_OFF_S"] = 1e-12 * turn_off_ps
+    model.write_package(os.path.join(tmp_path, "benhold_parameters.sv"), values, "test")
+    program = model.compile_model(str(tmp_path), ROOT)
+    result = model.run_model(program, str(tmp_path), "if",
+                             [f"+frequency={stimuli.IF_FREQUENCY:.9e}", f"+amplitude={stimuli.IF_AMPLITUDE}",
+                              "+conversions=17"])
+    times = result["sample_time"][1:]
+    code = measure.decision_code(result["dhi"][1:], result["dlo"][1:])
+    gain, delay, _, _ = measure.fit_gain_delay(times, 2 * result["vhold"][1:], np.zeros(code.size, dtype=int),
+                                               VREF, stimuli.if_source)
+    tau = values["TAU_INPUT_S"]
+    omega = 2 * np.pi * stimuli.IF_FREQUENCY
+    assert delay == pytest.approx(np.arctan(omega * tau) / omega - 1e-12 * turn_off_ps, abs=0.3e-12)
+    assert gain == pytest.approx(1 / np.sqrt(1 + (omega * tau) ** 2), abs=2e-4)

@@ -92,6 +92,10 @@ The real-number model against the transistors at one corner, and the model's SND
     make model CORNER=slow
     make model-spectra
 
+The model and the transistors on a 69.84 MHz sine at the three corners, each side's input gain, delay and residual after its own fit, and the largest per-conversion difference of their residues (about 25 minutes on three cores, nearly all of it the transistor records; `MODEL_IF=DIR` moves its runs from `build/model-if`):
+
+    make model-if
+
 One bench at one corner, while you work:
 
     make bench BENCH=ota_loop CORNER=slow

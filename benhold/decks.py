@@ -21,7 +21,7 @@ def record_stop(levels, warmup=stimuli.WARMUP):
     return stimuli.record_stop(warmup + len(levels))
 
 
-def stage_deck(title, root, stimulus, stop, runs, settled=True, saved=SAVED):
+def stage_deck(title, root, stimulus, stop, runs, settled=True):
     """Deck converting `stimulus` once for each (trim code, raw file) in runs, in one ngspice process.
 
     The header and netlist come from signoff, so the mismatch sample holds across the runs. A settled
@@ -38,7 +38,7 @@ def stage_deck(title, root, stimulus, stop, runs, settled=True, saved=SAVED):
         f".include {root}/benches/stage_fixture.inc",
         f".include {root}/benches/stimuli/{stimulus}.inc",
         *([f".include {root}/benches/settled_start.inc"] if settled else []),
-        saved,
+        SAVED,
         ".control",
         "set filetype=binary",
     ]

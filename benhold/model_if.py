@@ -10,8 +10,6 @@ from .conversions import extract, print_figures, take
 from .mismatch import recorded_code
 from .rawfile import read_raw
 
-# Input network and plates beside the nodes that every stage record saves
-SAVED = decks.SAVED + " v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(p1) v(xdut.xmdac.tfp) v(xdut.xmdac.tfn)"
 TRANSISTOR_FILE = "transistors.txt"
 COLUMNS = ["sample_time", "vin", "vhold", "vres", "dhi", "dlo"]
 
@@ -22,7 +20,7 @@ def transistor_record(folder, root, code, vdd):
     print(f"model_if: converting {conversions} conversions of the IF sine on the transistors at trim code "
           f"{code}", flush=True)
     deck = decks.stage_deck("Benhold IF record", root, "model_if", stimuli.record_stop(conversions),
-                            [(code, "model_if.raw")], saved=SAVED)
+                            [(code, "model_if.raw")])
     decks.simulate(folder, "record", deck)
     wave = read_raw(os.path.join(folder, "model_if.raw"))
     records = take(extract(wave, vdd, source=stimuli.if_source), stimuli.WARMUP, stimuli.IF_SAMPLES)

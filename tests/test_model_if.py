@@ -49,6 +49,10 @@ def test_stored_record_round_trip_and_bad_files(tmp_path):
     np.savetxt(path, data[:, :-1])
     with pytest.raises(MeasureError):
         model_if.stored_transistors(str(tmp_path))
+    with open(path, "w") as handle:
+        handle.write("1.0 2.0 x 4.0 0 1\n")
+    with pytest.raises(ValueError):
+        model_if.stored_transistors(str(tmp_path))
 
 
 def test_side_fit_of_a_known_record():

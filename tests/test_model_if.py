@@ -71,3 +71,7 @@ def test_side_fit_of_a_known_record():
 def test_stored_blocks_missing(tmp_path):
     with pytest.raises(MeasureError):
         model_if.stored_blocks(str(tmp_path))
+
+
+def test_summary_fails_on_a_folder_without_a_run(tmp_path):
+    assert model_if.summary([str(tmp_path)]) == 1

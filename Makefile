@@ -28,9 +28,13 @@ tables:
 	$(PYTHON) scripts/gmid.py
 	$(PYTHON) scripts/delay_table.py
 
+# Drawn cells, each extracted by Magic into build/extraction/CELL.spice with its parallel fingers merged
+DRAWN := ota
+
 # OTA layout in build/gds/ota.gds, its devices drawn by Magic in build/ota_devices
 layout: install
 	$(PYTHON) scripts/ota_layout.py
+	for cell in $(DRAWN); do $(PYTHON) scripts/layout/extract.py $$cell; done
 
 trim/codes.spice: trim/codes.csv scripts/trim_codes.py
 	$(PYTHON) scripts/trim_codes.py spice
@@ -123,6 +127,7 @@ test:
 check: install
 	$(PYTHON) scripts/stimuli.py
 	$(PYTHON) scripts/ota_layout.py
+	for cell in $(DRAWN); do $(PYTHON) scripts/layout/extract.py $$cell; done
 	$(PYTHON) scripts/trim_codes.py spice
 	git diff --exit-code -- benches/stimuli trim/codes.spice
 	$(PYTHON) -m pytest -q tests

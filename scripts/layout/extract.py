@@ -10,7 +10,7 @@ from collections import OrderedDict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-# Capacitance only, one device per finger, on the flattened cell
+# Extract capacitance only, one device a finger, from the flattened cell
 MAGIC_SCRIPT = """crashbackups stop
 drc off
 if {{[catch {{

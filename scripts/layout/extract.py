@@ -221,7 +221,7 @@ def write_netlist(cell, ports, elements, equivalents, title):
     devices = sorted((element for element in others if element.name[0].upper() != "C"),
                      key=lambda element: (element.name[0].upper(), element.model, element.nodes))
     lines += [element.text(f"{element.name[0].upper()}{n}") for n, element in enumerate(devices, len(mos))]
-    capacitors = sorted((element for element in others if element.name[0].upper() == "C"),
+    capacitors = sorted((element for element in others if element.name[0].upper() == "C" and number(element.model)),
                         key=lambda element: (sorted(element.nodes), element.model))
     lines += [element.text(f"C{n}") for n, element in enumerate(capacitors)]
     lines += [f"Rtie{n} {name} {net} 1m" for n, (name, net) in enumerate(ties)]

@@ -299,6 +299,8 @@ def main():
         handle.write(text)
     log(f"{fingers} fingers ({dummies} shorted dummies dropped) became {transistors} transistors; "
         f"{devices} other devices, {capacitors} wiring capacitors")
+    if re.search(r"\bVSUBS\b", text):
+        log("note: the substrate reaches no port and stays the inner node VSUBS")
     log(f"wrote {os.path.relpath(out, ROOT)}")
 
 

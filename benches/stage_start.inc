@@ -65,7 +65,7 @@
 .nodeset v(xdut.xflash.abovelo)=0 v(xdut.xflash.belowlo)={vdd}
 .nodeset v(xdut.xflash.qhi)={vdd} v(xdut.xflash.qhib)=0 v(xdut.xflash.qlo)=0 v(xdut.xflash.qlob)={vdd}
 
-* OTA signal path and refresh buffer
+* OTA signal path, boosters and refresh buffer
 * Read from the converged operating point at each process (ss at -40 C, tt and ff at their corners).
 * The boosted cascodes leave Newton a narrow basin, so these follow the process.
 .param start_ss = {process_index == 1}
@@ -83,3 +83,5 @@
 .nodeset v(xdut.xota.rd1)={start_ss ? 0.644 : (start_ff ? 0.577 : 0.610)}
 .nodeset v(xdut.xota.rd2)={start_ss ? 0.653 : (start_ff ? 0.576 : 0.613)}
 .nodeset v(xdut.xota.rz)={start_ss ? 0.653 : (start_ff ? 0.576 : 0.613)}
+.nodeset v(xdut.xota.vcn1)={start_ss ? 1.158 : (start_ff ? 1.093 : 1.128)}
+.nodeset v(xdut.xota.vcn2)={start_ss ? 1.158 : (start_ff ? 1.093 : 1.128)}

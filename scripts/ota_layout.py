@@ -65,7 +65,7 @@ view.save_image(sys.argv[2], 560, 800)
 # Nets that keep their names in the extracted netlist
 LABELS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "p1", "p1b", "p2", "p2b", "vdd", "vss",
           "vcmfb", "cmgate", "vcmref", "tail", "fold1", "fold2", "up1", "up2", "vbn", "vbp", "vcp",
-          "vcn1", "vcn2", "bt1", "bt2", "rtail"]
+          "vcn1", "vcn2", "bt1", "bt2", "rtail", "ls1", "ls2", "na1", "na2", "rd1", "rd2", "rz"]
 
 
 def snap(value):

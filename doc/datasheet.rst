@@ -404,9 +404,9 @@ The OTA's folding sinks give about half of the amplify-phase noise power and the
 Real-number model
 -----------------
 
-The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
+The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
-The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.49 mV in the clean-clone run of commit 8cf9475, and miss that row at slow and fast.
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.49 mV in the clean-clone run of commit 8cf9475, and miss that row at slow and fast.
 
 The model's parameters at each corner:
 
@@ -500,7 +500,7 @@ The model's figures against the transistors are in the performance table above. 
 
 The model's dynamic and static figures at each corner come from ``make model-spectra``, which runs the model bench at the three corners and then converts, on each corner's parameters, 1024 samples of a 0.49 V sine at the odd cycle count nearest to 12.03125, 29.5 and 70 MHz, and a ramp of 16 conversions a code for the code histogram. Every sine carries the noise estimate. These are model figures.
 
-Run: ``make model-spectra`` on commit ebe6c28, model figures.
+Run: ``make model-spectra`` on the model of commit d4f3bee, model figures.
 
 .. list-table::
    :header-rows: 1
@@ -510,33 +510,33 @@ Run: ``make model-spectra`` on commit ebe6c28, model figures.
      - slow
      - fast
    * - SNDR at 12.04102 MHz (1233 cycles), dB
-     - 59.58
-     - 60.08
-     - 58.65
+     - 59.65
+     - 60.33
+     - 58.92
    * - SFDR at 12.04102 MHz, dB
-     - 79.16
-     - 77.98
-     - 75.14
+     - 78.55
+     - 75.81
+     - 74.23
    * - SNDR at 29.50195 MHz (3021 cycles), dB
-     - 59.82
-     - 60.36
-     - 58.82
-   * - SFDR at 29.50195 MHz, dB
-     - 78.08
-     - 76.26
-     - 75.89
-   * - SNDR at 70.00977 MHz (7169 cycles), dB
-     - 59.28
+     - 59.77
      - 60.19
-     - 58.51
+     - 59.04
+   * - SFDR at 29.50195 MHz, dB
+     - 77.82
+     - 76.20
+     - 77.77
+   * - SNDR at 70.00977 MHz (7169 cycles), dB
+     - 59.72
+     - 60.55
+     - 58.57
    * - SFDR at 70.00977 MHz, dB
-     - 77.37
-     - 76.23
-     - 76.68
+     - 77.03
+     - 76.64
+     - 75.44
    * - ENOB at 12.04102 MHz, bits
-     - 9.60
-     - 9.69
-     - 9.45
+     - 9.62
+     - 9.73
+     - 9.50
    * - Worst DNL, LSB
      - 0.18
      - 0.31
@@ -551,6 +551,35 @@ Run: ``make model-spectra`` on commit ebe6c28, model figures.
      - 0
 
 The SNDR follows the noise estimate of each corner: an ideal 10-bit quantiser of the same sine gives 61.8 dB, and the noise of 170 to 282 µV takes 1.7 to 3.2 dB off it. The code histogram has a resolution of 1/16 LSB, so a DNL under about 0.1 LSB cannot be told from zero.
+
+The model and the transistors on an IF input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-if`` converts a 69.84 MHz sine (447 cycles in 64 conversions, 0.49 V, after one warm-up conversion) on the whole stage and on the model at the three corners, each model on the parameters that its corner's block benches give. Each side's residue is fitted to the source sine with its own input gain, delay and offset, and the largest per-conversion difference of the two residues is the figure that the project holds to 0.3 mV. The delay is taken from the fall of p1e at half the supply. The model opens the bottom plates at the p1e fall plus -47, -64 and -40 ps at typical, slow and fast, from the ``sampling_delay`` bench.
+
+Run: ``make model-if`` on commit d4f3bee, the OTA extracted with one device a finger, transistors and model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Transistors: input gain, delay, residual after the fit
+     - 0.99873, 157.2 ps, 0.255 mV
+     - 0.99810, 199.9 ps, 0.465 mV
+     - 0.99893, 139.1 ps, 0.300 mV
+   * - Model: input gain, delay, residual after the fit
+     - 0.99889, 158.5 ps, 0.243 mV
+     - 0.99828, 203.0 ps, 0.329 mV
+     - 0.99909, 139.1 ps, 0.255 mV
+   * - Largest per-conversion difference of the two residues (at most 0.3 mV)
+     - 0.031 mV
+     - 0.137 mV
+     - 0.045 mV
+
+Every conversion is decided alike on both sides. The input network takes 0.1 to 0.2 % off the input amplitude at 70 MHz, so the gain must be fitted too: at slow a fit of the delay alone leaves 2.0 mV on the transistors' residue and 1.8 mV on the model's.
 
 Power
 -----

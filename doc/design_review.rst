@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1 (now built). Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1 (now built). The plan for the whole-stage layout was read against the project at commit 316f644, and its reviewer's own runs added R5-6 and R5-7, which are built. R5-1 to R5-5 come with the drawn blocks and stand in ``signoff/pending`` until then, except the test of R5-3 that fails on a subcircuit defined twice, which is built. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ The plan was read against the specification and its limits by reviewers who had 
      - medium
      - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
      - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 8cf9475, which took 5214 s and 34,548 CPU-s with every row of the specification met. The budget is not met and stands in ``signoff/pending`` (``cpu_budget``) with those figures.
+   * - R5-6
+     - A stage run spent about 30 of a mismatch sample's 110 CPU-s before its transient: a second netlist expansion for a trim code that the deck already had, and an operating point whose dynamic gmin stepping failed. 8 stage runs of a clean-clone sign-off fell back to the transient operating point, which can leave a latch metastable. The extracted OTA had 231 devices where the schematic has 68.
+     - medium
+     - One expansion a run, a bench start that Newton reaches without stepping (``benches/stage_start.inc``), and sign-off on the project's own Magic extraction with parallel fingers merged (``scripts/layout/extract.py``).
+     - ``tests/test_decks.py`` (one expansion for one code, no subcircuit defined twice); the page on the simulation time gives each step before and after on the mismatch deck at slow, 0 C, with ``rusage all`` and instruction counts; the sign-off notes of the clean-clone run list the runs that fell back (see the note on the operating point without stepping).
+   * - R5-7
+     - On a 69.84 MHz sine at slow the model's input delay was 177 ps against the transistors' 200 ps, and at fast 163 ps against 139 ps.
+     - medium
+     - The model samples at the moment the bottom-plate switch really opens, taken from a sampling-delay bench on the phase generator's own p1e edge, tracks its input without a time grid, and clocks at the testbenches' half-swing edge (see the note on the model's input network at IF).
+     - ``make model-if`` converts that sine on the transistors and on the model at three corners; its results are in the datasheet.

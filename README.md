@@ -100,7 +100,7 @@ One bench at one corner, while you work:
 
     make bench BENCH=ota_loop CORNER=slow
 
-The OTA layout alone, written to `build/gds/ota.gds` (never committed), and its picture:
+The OTA layout alone, written to `build/gds/ota.gds` (never committed), and its Magic extraction with the parallel fingers merged, `build/extraction/ota.spice`, on which sign-off and every bench simulate the OTA (`scripts/ota_layout.py --picture doc/ota_layout.png` draws the picture):
 
     make layout
 
@@ -133,7 +133,7 @@ Each process at its recorded code at the supply and temperature ends, and each b
 | `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/`, and the corners run outside sign-off |
 | `benhold/` | measurement code, trim search, mismatch command, model bench and model spectra |
 | `model/` | the real-number SystemVerilog model of the stage, one module a file, and its testbench |
-| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script, the datasheet plots |
+| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script, the merged extraction of drawn cells (`scripts/layout/extract.py`), the datasheet plots |
 | `tables/` | generated gm/ID and delay tables |
 | `trim/` | recorded trim codes and the generated deck include |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |

@@ -145,19 +145,8 @@ def aliased_bin(cycles, samples):
     return int(min(folded, samples - folded))
 
 
-def fit_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=40):
-    """One delay tau, fitted over all samples, that minimises the spread of the residue error.
-
-    source(t) gives the differential source voltage. The input of conversion k is
-    source(times[k] - tau). Returns (tau, per-conversion errors at tau).
-    """
-    times = _vector("times", times)
-    vres = _vector("vres", vres, times.size)
-
-    def spread(tau):
-        errors = residue_errors(source(times - tau), vres, code, vref)
-        return float(np.std(errors))
-
+def _best_delay(spread, span, grid, refine):
+    """Delay within +-span that minimises spread: a coarse grid, then a golden-section search."""
     candidates = np.linspace(-span, span, grid)
     values = [spread(tau) for tau in candidates]
     best = int(np.argmin(values))
@@ -171,7 +160,23 @@ def fit_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=40):
             high = right
         else:
             low = left
-    tau = 0.5 * (low + high)
+    return 0.5 * (low + high)
+
+
+def fit_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=40):
+    """One delay tau, fitted over all samples, that minimises the spread of the residue error.
+
+    source(t) gives the differential source voltage. The input of conversion k is
+    source(times[k] - tau). Returns (tau, per-conversion errors at tau).
+    """
+    times = _vector("times", times)
+    vres = _vector("vres", vres, times.size)
+
+    def spread(tau):
+        errors = residue_errors(source(times - tau), vres, code, vref)
+        return float(np.std(errors))
+
+    tau = _best_delay(spread, span, grid, refine)
     return float(tau), residue_errors(source(times - tau), vres, code, vref)
 
 
@@ -201,20 +206,6 @@ def fit_gain_delay(times, vres, code, vref, source, span=2e-9, grid=81, refine=4
     def spread(tau):
         return float(np.sum(solve(tau)[2] ** 2))
 
-    # Coarse grid, then a golden-section search around its best point
-    candidates = np.linspace(-span, span, grid)
-    values = [spread(tau) for tau in candidates]
-    best = int(np.argmin(values))
-    low = candidates[max(best - 1, 0)]
-    high = candidates[min(best + 1, grid - 1)]
-    ratio = (np.sqrt(5.0) - 1.0) / 2.0
-    for _ in range(refine):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if spread(left) < spread(right):
-            high = right
-        else:
-            low = left
-    tau = 0.5 * (low + high)
+    tau = _best_delay(spread, span, grid, refine)
     gain, offset, errors = solve(tau)
     return float(gain), float(tau), float(offset), errors

@@ -138,6 +138,32 @@ The clean-clone run
 
 The sign-off runs its benches in the order of the specification's rows, so the ramp and the 80 mismatch samples go first and the three sines start when the last mismatch sample has been handed out. The sines then set the end of the stage configuration (4536 s), and the three planted faults run after it, side by side (601 s), each a single line in the table. The ramp at typical and 7 of the 80 mismatch samples found their operating point only in ngspice's transient fallback, which sign-off notes, and took no longer than the others (see the note on the settled start). The whole is well over the budget, and ``cpu_budget`` stays in ``signoff/pending``.
 
+Cost of one stage run
+---------------------
+
+Each step below was measured on the deck of one mismatch sample at slow, 0 C (the nominal die at code 3, 6 conversions, 611 ns), taken from a ``signoff sim`` run folder and run again with ngspice outside sign-off, with ``rusage all`` at the end of its control block. Helpers and other simulations shared the machine during most of these runs. Two runs with the same timepoints and Newton iterations then differed by up to 20 % in CPU seconds, so each step also gives instruction counts from ``valgrind --tool=callgrind`` on a 100 ns record of the same deck, which do not depend on the load. Every figure of the record stayed within the accuracy given at the end of this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Step
+     - Before
+     - After
+   * - One netlist expansion: the deck no longer calls ``alterparam`` and ``reset`` for the code that its ``.param`` already sets (the trim search still resets between codes)
+     - Loading the deck and the reset: 11.4 and 8.3 CPU-s in two side-by-side pairs; 27.04 G instructions. Whole record: 29,468 Newton iterations, 6,407 timepoints, 1,810 rejected.
+     - Loading alone: 5.9 and 6.0 CPU-s; 14.91 G instructions, so a reset costs 12.1 G, 81 % of the first load. Whole record: the same iterations and timepoints, the same figures. The transient itself took the same instructions (33.65 G against 33.63 G for 100 ns). In three side-by-side pairs the deck with the reset still finished its transient 10 to 20 % sooner in seconds (57 against 71 s on a quiet machine), which the instruction counts do not explain.
+   * - A start that Newton reaches without stepping (``benches/stage_start.inc``, see the note on the operating point without stepping)
+     - Operating point: dynamic gmin stepping failed, true gmin stepping converged, 4,031 iterations, 11.7 s of analysis. 100 ns record: 56.85 G instructions after the load. Record: residue error 0.51259 mV, hold error 0.53915 mV, common mode 1.7954 mV off VCM at the strobe on average, worst 3.0151 mV at the strobe and 2.9264 mV at the residue instant.
+     - Operating point: no stepping, about 190 iterations, 1.3 s of analysis. 100 ns record: 33.65 G instructions (41 % less). Whole record: 25,395 iterations, 6,377 timepoints. Record: 0.51213, 0.54004, 1.8082, 3.0120 and 2.9313 mV. At typical and fast the nominal records moved by at most 0.06 mV in the mean common mode at the strobe and 0.03 mV elsewhere.
+   * - Sign-off and every bench on the project's own Magic extraction of the OTA, 239 fingers merged into 68 transistors and 8 shorted dummies dropped (``scripts/layout/extract.py``, run by ``make layout``)
+     - 4,164 equations. 100 ns record with the new start: 48.56 G instructions, load included. Whole record side by side: 82.9 and 75.0 CPU-s in two pairs on the deck before the new start, 91.2 CPU-s in a third pair with it.
+     - 3,309 equations. 40.35 G instructions (17 % less). Whole record: 61.7, 58.6 and 51.8 CPU-s (22 to 43 % less). Record on the deck before the new start: residue error 0.51243 mV, hold error 0.53939 mV, the common mode within 0.003 mV, every decision the same. ``ota_loop`` at slow read every figure the same within 0.001 dB and 0.001 degree.
+
+The merged netlist sums each finger's junction areas and perimeters onto the net that the finger touches, and gives a merged device ``m`` and ``mult`` equal to its finger count, so the kit's mismatch models draw one value scaled for the whole device. Magic's own merge option keeps the first finger's junction areas for the whole device and writes no ``mult``, so it was not used. Over 80 mismatch samples of ``ota_loop`` at slow on each netlist, the merged one spread the phase margins about 1.3 times as wide (pm_unity sigma 1.01 against 0.77 degree), and the output common-mode sigma was 2.99 against 2.71 mV. No cause was found, and the kit's mismatch terms are the only place where ``mult`` enters.
+
+The model bench now runs one more block bench (``sampling_delay``), about 25 s a corner, and ``make model-if`` converts 65 conversions on the transistors at each of three corners (about 21 minutes on three cores), outside CI.
+
 Records and bench changes
 -------------------------
 

@@ -6,137 +6,170 @@ Each ngspice run is one single-threaded process. ``.ci/run`` prints its wall tim
 The clean-clone run
 -------------------
 
-``bash .ci/run`` in a clean clone of commit 8cf9475 with an empty HOME, on 2026-12-22, on the 8-core build machine with nothing else running, took 5214 s of wall time (86.9 minutes) and 34,548 s of CPU, against the 30 minutes and 14,000 CPU-s that the specification aims at. Every row of the specification was met. The table gives each bench's runs in its sign-off configuration (``scripts/run_times.py``): the mean and the total of the time from the oldest to the newest file of each run. With eight single-threaded runs at a time on eight cores, a run takes up to about 1.7 times the time that it takes on an idle machine.
+``bash .ci/run`` in a clean clone of commit 0e59444 with an empty HOME, on 2026-12-22, on the 8-core build machine with nothing else running, took 1656 s of wall time (27.6 minutes) and 11,039 s of CPU, inside the 30 minutes and 14,000 CPU-s that the specification aims at. Both configurations ended SIGNOFF PASS: the stage's specification rows in 1291 s and its three planted faults in 330 s, then the OTA's own configuration. The table gives each bench's runs in that sign-off (``scripts/run_times.py``), beside the mean of the clean-clone run of commit 8cf9475, which took 5214 s of wall time and 34,548 CPU-s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and corner
      - Runs
+     - Mean before, s
      - Mean, s
      - Total, s
    * - faults/cs_unit_length_typo
      - 1
      - 600
-     - 600
+     - 329
+     - 329
    * - faults/flash_lower_taps_copied
      - 1
      - 195
-     - 195
+     - 119
+     - 119
    * - faults/p2e_driver_from_late_phase
      - 1
      - 110
-     - 110
+     - 74
+     - 74
    * - spec/caps/typical
      - 30
      - 0
-     - 10
+     - 0
+     - 6
    * - spec/comparator/fast
      - 30
      - 26
-     - 790
+     - 14
+     - 414
    * - spec/comparator/slow
      - 30
      - 31
-     - 923
+     - 16
+     - 475
    * - spec/comparator/typical
      - 30
      - 33
-     - 997
+     - 15
+     - 454
    * - spec/flash/fast
      - 1
      - 124
-     - 124
+     - 65
+     - 65
    * - spec/flash/slow
      - 1
      - 133
-     - 133
+     - 65
+     - 65
    * - spec/flash/typical
      - 1
      - 118
-     - 118
+     - 64
+     - 64
    * - spec/mismatch/slow
      - 40
      - 189
-     - 7547
+     - 61
+     - 2442
    * - spec/mismatch/slow_temp_0
      - 40
      - 179
-     - 7146
+     - 61
+     - 2430
    * - spec/model/fast
      - 1
      - 376
-     - 376
+     - 194
+     - 194
    * - spec/model/slow
      - 1
      - 440
-     - 440
+     - 204
+     - 204
    * - spec/model/typical
      - 1
      - 422
-     - 422
+     - 203
+     - 203
    * - spec/ota_loop/fast
      - 1
      - 30
-     - 30
+     - 4
+     - 4
    * - spec/ota_loop/slow
      - 21
      - 41
-     - 852
+     - 7
+     - 144
    * - spec/ota_loop/typical
      - 1
      - 19
-     - 19
+     - 4
+     - 4
    * - spec/phase_gen/fast
      - 1
      - 68
-     - 68
+     - 36
+     - 36
    * - spec/phase_gen/slow
      - 1
      - 73
-     - 73
+     - 38
+     - 38
    * - spec/phase_gen/typical
      - 1
      - 75
-     - 75
+     - 39
+     - 39
    * - spec/ramp/fast
      - 1
      - 1229
-     - 1229
+     - 288
+     - 288
    * - spec/ramp/slow
      - 1
      - 1419
-     - 1419
+     - 349
+     - 349
    * - spec/ramp/typical
      - 1
      - 1376
-     - 1376
+     - 330
+     - 330
    * - spec/sine/fast
      - 1
      - 2015
-     - 2015
+     - 459
+     - 459
    * - spec/sine/slow
      - 1
      - 2164
-     - 2164
+     - 571
+     - 571
    * - spec/sine/typical
      - 1
      - 2059
-     - 2059
+     - 512
+     - 512
    * - spec/startup/fast
      - 1
      - 620
-     - 620
+     - 126
+     - 126
    * - spec/startup/slow
      - 1
      - 668
-     - 668
+     - 128
+     - 128
    * - spec/startup/typical
      - 1
      - 652
-     - 652
+     - 132
+     - 132
 
-The sign-off runs its benches in the order of the specification's rows, so the ramp and the 80 mismatch samples go first and the three sines start when the last mismatch sample has been handed out. The sines then set the end of the stage configuration (4536 s), and the three planted faults run after it, side by side (601 s), each a single line in the table. The ramp at typical and 7 of the 80 mismatch samples found their operating point only in ngspice's transient fallback, which sign-off notes, and took no longer than the others (see the note on the settled start). The whole is well over the budget, and ``cpu_budget`` stays in ``signoff/pending``.
+Part of the difference is the machine, not the change. The comparator, flash and phase generator benches, which no step of this page touches, ran 1.9 to 2.2 times faster than in the run of commit 8cf9475 (a comparator sample 15 s against 33 s at typical), so that run's machine was slower or busier than this one. The stage benches gained 3.2 to 4.2 times (the ramp at typical 330 s against 1376 s, a mismatch sample 61 s against 179 to 189 s), which leaves a factor of about 1.5 to 2 for the steps below. On a machine like that of the earlier run the whole would likely miss the 30 minutes again, and that was not tried.
+
+No stage run fell back to the transient operating point, and sign-off notes none. Three mismatch samples at -40 C (14, 24 and 27) needed dynamic gmin stepping, which completed, and stand in ``signoff/pending`` (``stage_operating_point``). The sign-off starts the benches in the order of the locked rows, longest first, so the three sines now start with the ramp rather than after the 80 mismatch samples.
 
 Cost of one stage run
 ---------------------

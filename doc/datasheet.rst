@@ -162,7 +162,7 @@ Each of the 40 mismatch dice of ss was searched the same way, and every one trim
 Performance
 -----------
 
-Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 8cf9475 on 2026-12-22 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and benches are those of this datasheet. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
+Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 0e59444 on 2026-12-22 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and benches are those of this datasheet. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +193,9 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - schematic, OTA extracted
    * - SFDR of the held output at the strobe, 12.03125 MHz, 64 samples
      - ≥ 64 dB
-     - 99.3 dB
-     - 79.1 dB
-     - 102.7 dB
+     - 99.4 dB
+     - 78.0 dB
+     - 102.5 dB
      - schematic, OTA extracted
    * - Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code
      - ≥ 38 of 40
@@ -218,7 +218,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
    * - Sigma of the common mode at the strobe under mismatch, 0 C
      - ≤ 5 mV
      - 
-     - 2.74 mV
+     - 2.92 mV
      - 
      - schematic, OTA extracted
    * - OTA DC gain at the swing edge
@@ -266,7 +266,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
    * - OTA output common-mode offset sigma, 20 samples
      - ≤ 5 mV
      - 
-     - 2.78 mV
+     - 3.50 mV
      - 
      - extracted
    * - Output common mode at the strobe, ramp and sine
@@ -277,8 +277,8 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - schematic, OTA extracted
    * - Output common mode at the residue instant, ramp and sine
      - ≤ 10 mV
-     - 2.9 and 2.6 mV
-     - 4.0 and 3.6 mV
+     - 2.7 and 2.6 mV
+     - 4.2 and 3.6 mV
      - 2.9 and 2.9 mV
      - schematic, OTA extracted
    * - Flash threshold error, common mode at VCM and VCM ± 30 mV
@@ -349,9 +349,9 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - schematic, OTA extracted
    * - Model SNDR, 1024 samples at 12.04 MHz, noise estimate included (stretch)
      - ≥ 57 dB
-     - 59.6 dB
-     - 60.1 dB
-     - 58.6 dB
+     - 59.7 dB
+     - 60.3 dB
+     - 58.9 dB
      - model
 
 The OTA layout is clean in KLayout's and Magic's DRC and matches its schematic in Netgen (``signoff run signoff/ota.toml``, SIGNOFF PASS). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units drawn 11.3 µm long (``model_residue``) and the OTA's gate vias left out of the layout (LVS).
@@ -406,7 +406,7 @@ Real-number model
 
 The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
-The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.49 mV in the clean-clone run of commit 8cf9475, and miss that row at slow and fast.
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.49 mV in the clean-clone run of commit 0e59444, and miss that row at slow and fast.
 
 The model's parameters at each corner:
 
@@ -889,14 +889,18 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
 
    * - Item
      - Reason
-   * - ``cpu_budget``
-     - The clean-clone continuous-integration run of commit 8cf9475 took 5214 s of wall time and 34,548 s of CPU on the 8-core build machine, against 30 minutes and 14,000 CPU-s. A stage conversion costs about 18 s of an idle core, and the 80 mismatch samples take about half of the run. Four attempts are recorded.
    * - ``ends_ota_gain``
      - At 1.62 V, 85 C the OTA gain at the swing edge is 58.1 to 63.0 dB at the five processes, and 68.9 dB at fs, 1.98 V, 85 C, against 70 dB. The least VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C and 60.8 mV at fs, 1.98 V, 85 C, against 100 mV. Three attempts are recorded, the best 68.9 dB. The stage record meets every limit at every end.
    * - ``crossed_ota_gain``
      - The OTA gain at the swing edge is 61.9 dB at ff, 1.62 V, 85 C, 68.9 dB at fs, 1.98 V, 85 C and 63.8 dB at ff, 1.98 V, 85 C with the passives high, against 70 dB. The stage record meets every limit at every crossing.
    * - ``crossed_ota_headroom``
      - The least OTA VDS margin is 87, 61, 90 and 69 mV at four crossings, against the 100 mV that the project row holds at the sign-off corners.
+   * - ``stage_operating_point``
+     - The stage testbenches start from an operating point that ngspice's Newton iteration reaches without stepping at the three corners and at 77 of the 80 mismatch samples. Samples 14, 24 and 27 at -40 C need dynamic gmin stepping, which completes, and no run falls back to the transient operating point.
+   * - ``phase_gen_p1e_load``
+     - The ``phase_gen`` bench loads p1e more heavily than the stage does, so its p1e times read 16 to 22 ps late. The model takes its sampling instant from the ``sampling_delay`` bench instead.
+   * - ``mdac_layout``, ``flash_layout``, ``phase_gen_layout``, ``stage_layout``
+     - The macro is drawn block by block. Only the OTA is drawn so far, and the other blocks are simulated from their schematics with estimated wire loads.
 
 Plots
 -----

@@ -116,7 +116,7 @@ The plan was read against the specification and its limits by reviewers who had 
      - The clean-clone continuous-integration run of the corner build took 3787 s of wall time and 25,063 CPU-s against the 30 minutes that the specification aims at, and a 2-core machine could not finish it inside CI's 120 minutes. Half of it is the 80 mismatch samples.
      - medium
      - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
-     - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 8cf9475, which took 5214 s and 34,548 CPU-s with every row of the specification met. The budget is not met and stands in ``signoff/pending`` (``cpu_budget``) with those figures.
+     - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 8cf9475, which took 5214 s and 34,548 CPU-s with every row of the specification met. That budget was not met then. With the cheaper stage run of R5-6 the clean-clone run of commit 0e59444 took 1656 s and 11,039 CPU-s, on a machine on which the unchanged block benches also ran about twice as fast.
    * - R5-6
      - A stage run spent about 30 of a mismatch sample's 110 CPU-s before its transient: a second netlist expansion for a trim code that the deck already had, and an operating point whose dynamic gmin stepping failed. 8 stage runs of a clean-clone sign-off fell back to the transient operating point, which can leave a latch metastable. The extracted OTA had 231 devices where the schematic has 68.
      - medium

@@ -13,3 +13,5 @@ Attempts:
 Runs: the five-conversion copy of the trim deck at tt, 27 C, 1.8 V, code 3, with the extracted OTA, under each option, outside CI, timed with ``/usr/bin/time``. Attempt 4: the runs named on the page on the simulation time.
 
 Not met. The budget of a transient and of the CI run stands in ``signoff/pending`` with the figures of that run. A stage conversion still costs about 18 s of an idle core, most of it in the edges of the clocks and the strobe, and the mismatch samples alone take about half of the whole run.
+
+Later the stage runs were made cheaper without touching a circuit or a record: one netlist expansion a run, an operating point that Newton reaches without stepping, and the OTA signed off and simulated on a Magic extraction with its parallel fingers merged (see the page on the simulation time). The clean-clone run of commit 0e59444 then took 1656 s of wall time and 11,039 CPU-s, within the budget, and the budget left ``signoff/pending``. The unchanged block benches ran about twice as fast in that run as in the run of commit 8cf9475, so part of the gain is the machine.

@@ -169,7 +169,7 @@ The clean-clone run
 
 Part of the difference is the machine, not the change. The comparator, flash and phase generator benches, which no step of this page touches, ran 1.9 to 2.2 times faster than in the run of commit 8cf9475 (a comparator sample 15 s against 33 s at typical), so that run's machine was slower or busier than this one. The stage benches gained 3.2 to 4.2 times (the ramp at typical 330 s against 1376 s, a mismatch sample 61 s against 179 to 189 s), which leaves a factor of about 1.5 to 2 for the steps below. On a machine like that of the earlier run the whole would likely miss the 30 minutes again, and that was not tried.
 
-No stage run fell back to the transient operating point, and sign-off notes none. Three mismatch samples at -40 C (14, 24 and 27) needed dynamic gmin stepping, which completed, and stand in ``signoff/pending`` (``stage_operating_point``). The sign-off starts the benches in the order of the locked rows, longest first, so the three sines now start with the ramp rather than after the 80 mismatch samples.
+A second clean-clone run, of commit 4f78320 (the same circuits and benches, one shared delay search in the measurement code and the documents), took 1347 s of wall time and 8,604 CPU-s and printed exactly the same figures, so the wall time of one run varies by about a fifth on this machine. No stage run fell back to the transient operating point, and sign-off notes none. Three mismatch samples at -40 C (14, 24 and 27) needed dynamic gmin stepping, which completed, and stand in ``signoff/pending`` (``stage_operating_point``). The sign-off starts the benches in the order of the locked rows, longest first, so the three sines now start with the ramp rather than after the 80 mismatch samples.
 
 Cost of one stage run
 ---------------------

@@ -256,6 +256,15 @@ def residue_figures(records):
     return error, errors - removed, code
 
 
+def largest_difference(first, second):
+    """Largest per-conversion difference of two sides' errors; infinite where they decide differently."""
+    if first["errors"].size != second["errors"].size:
+        raise measure.MeasureError("the two sides converted records of different lengths")
+    if np.any(first["code"] != second["code"]):
+        return float("inf")
+    return float(np.max(np.abs(first["errors"] - second["errors"])))
+
+
 def compare(model, transistors):
     """Residue errors of the model and the transistors on one record, and how far apart they are.
 
@@ -264,16 +273,12 @@ def compare(model, transistors):
     """
     model_error, model_errors, model_code = residue_figures(model)
     transistor_error, transistor_errors, transistor_code = residue_figures(transistors)
-    if model_errors.size != transistor_errors.size:
-        raise measure.MeasureError("the model and the transistors converted records of different lengths")
+    difference = largest_difference({"errors": model_errors, "code": model_code},
+                                    {"errors": transistor_errors, "code": transistor_code})
     for index, level in enumerate(transistors["vin"]):
         print(f"model: {level:+.3f} V, D {transistor_code[index]:+d} / {model_code[index]:+d}, residue error "
               f"{1e3 * transistor_errors[index]:+.3f} mV transistors, {1e3 * model_errors[index]:+.3f} mV model",
               flush=True)
-    if np.any(model_code != transistor_code):
-        difference = float("inf")
-    else:
-        difference = float(np.max(np.abs(model_errors - transistor_errors)))
     return {
         "residue_error_mv": 1e3 * model_error,
         "transistor_residue_error_mv": 1e3 * transistor_error,

@@ -79,15 +79,6 @@ def side_fit(records):
             "held_gain": held_gain, "held_delay": held_delay, "held_errors": 0.5 * held_errors}
 
 
-def largest_difference(first, second):
-    """Largest per-conversion difference of two sides' errors; infinite where they decide differently."""
-    if first["errors"].size != second["errors"].size:
-        raise measure.MeasureError("the two sides converted records of different lengths")
-    if np.any(first["code"] != second["code"]):
-        return float("inf")
-    return float(np.max(np.abs(first["errors"] - second["errors"])))
-
-
 def judge(folder, root):
     """Figures of one corner's run folder, from its stored transistor record and block benches."""
     folder = os.path.abspath(folder)
@@ -116,7 +107,7 @@ def judge(folder, root):
               flush=True)
     figures["held_difference_mv"] = 1e3 * float(np.max(np.abs(transistors["held_errors"] -
                                                                model_side["held_errors"])))
-    figures["conversion_difference_mv"] = 1e3 * largest_difference(transistors, model_side)
+    figures["conversion_difference_mv"] = 1e3 * model.largest_difference(transistors, model_side)
     print(f"model_if: {corner}, largest per-conversion difference of the residues "
           f"{figures['conversion_difference_mv']:.3f} mV", flush=True)
     return figures

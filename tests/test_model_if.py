@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from benhold import model_if, stimuli
+from benhold import model, model_if, stimuli
 from benhold.measure import MeasureError
 
 
@@ -19,14 +19,14 @@ def test_largest_difference_in_both_orders(order):
     first = side([0.0001, -0.0002, 0.0, 0.0003])
     second = side([-0.0004, -0.0002, 0.0001, 0.0001])
     pair = (first, second) if order == 0 else (second, first)
-    assert model_if.largest_difference(*pair) == pytest.approx(0.0005, abs=1e-12)
+    assert model.largest_difference(*pair) == pytest.approx(0.0005, abs=1e-12)
 
 
 def test_largest_difference_of_other_decisions_or_lengths():
     first = side([0.0, 0.0, 0.0])
-    assert model_if.largest_difference(first, side([0.0, 0.0, 0.0], code=[0, 1, 0])) == float("inf")
+    assert model.largest_difference(first, side([0.0, 0.0, 0.0], code=[0, 1, 0])) == float("inf")
     with pytest.raises(MeasureError):
-        model_if.largest_difference(first, side([0.0, 0.0]))
+        model.largest_difference(first, side([0.0, 0.0]))
 
 
 def test_stored_record_round_trip_and_bad_files(tmp_path):

@@ -134,10 +134,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Everything that continuous integration runs after its installs
-check: install
+check: install layout
 	$(PYTHON) scripts/stimuli.py
-	$(PYTHON) scripts/ota_layout.py
-	for cell in $(DRAWN); do $(PYTHON) scripts/layout/extract.py $$cell; done
 	$(PYTHON) scripts/trim_codes.py spice
 	git diff --exit-code -- benches/stimuli trim/codes.spice
 	$(PYTHON) -m pytest -q tests

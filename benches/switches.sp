@@ -20,14 +20,14 @@ vlevel level 0 pwl( 0 0.55 110n 0.55 110.1n 0.6 210n 0.6 210.1n 0.65 310n 0.65 3
 
 * Load the input switch with a 0.25 pF top plate and draw 100 uA through 5 kohm
 rboot_source level boot_in 25
-xboot boot_in boot_out clk clkb vdd 0 bootstrap_switch w=12 cb=500f
+xboot boot_in boot_out clk clkb vdd 0 bootstrap_w12
 cboot boot_out 0 0.25p
 vboot_sink boot_sink level -0.5
 rboot_load boot_out boot_sink 5k
 
 * Load the half-size flip switch with 0.5 pF
 rflip_source level flip_in 25
-xflip flip_in flip_out clk clkb vdd 0 bootstrap_switch w=6 cb=250f
+xflip flip_in flip_out clk clkb vdd 0 bootstrap_w6
 cflip flip_out 0 0.5p
 vflip_sink flip_sink level -0.5
 rflip_load flip_out flip_sink 5k

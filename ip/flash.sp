@@ -69,10 +69,10 @@ xrstlonp gatelon p1eb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 * Connect the held output in the hold
 * Bootstrapped, so the charge each switch leaves on its plate barely depends on the output.
 * The two on each output draw about 23 fC of common-mode charge from it as they turn on.
-xholdhip outp platehip hold holdb vdd vss bootstrap_switch w=1 cb=100f
-xholdhin outn platehin hold holdb vdd vss bootstrap_switch w=1 cb=100f
-xholdlop outp platelop hold holdb vdd vss bootstrap_switch w=1 cb=100f
-xholdlon outn platelon hold holdb vdd vss bootstrap_switch w=1 cb=100f
+xholdhip outp platehip hold holdb vdd vss bootstrap_w1
+xholdhin outn platehin hold holdb vdd vss bootstrap_w1
+xholdlop outp platelop hold holdb vdd vss bootstrap_w1
+xholdlon outn platelon hold holdb vdd vss bootstrap_w1
 
 * Strobe driver
 * The comparators fire only once holdb has risen, so the plates already float and neither

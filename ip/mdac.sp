@@ -9,12 +9,12 @@ xcaps xp xn tfp tap tbp tfn tan tbn vss cap_array
 
 * Input sampling, one bootstrapped switch a top plate
 * Switch width follows the plate, so every plate tracks with the same time constant
-xsfp inp tfp p1 p1b vdd vss bootstrap_switch w=12 cb=500f
-xsap inp tap p1 p1b vdd vss bootstrap_switch w=6 cb=250f
-xsbp inp tbp p1 p1b vdd vss bootstrap_switch w=6 cb=250f
-xsfn inn tfn p1 p1b vdd vss bootstrap_switch w=12 cb=500f
-xsan inn tan p1 p1b vdd vss bootstrap_switch w=6 cb=250f
-xsbn inn tbn p1 p1b vdd vss bootstrap_switch w=6 cb=250f
+xsfp inp tfp p1 p1b vdd vss bootstrap_w12
+xsap inp tap p1 p1b vdd vss bootstrap_w6
+xsbp inp tbp p1 p1b vdd vss bootstrap_w6
+xsfn inn tfn p1 p1b vdd vss bootstrap_w12
+xsan inn tan p1 p1b vdd vss bootstrap_w6
+xsbn inn tbn p1 p1b vdd vss bootstrap_w6
 
 * Bottom plate, opened first by p1e
 * W 20 gives 60 ohm at ss, a pole near 2.7 GHz with 1 pF
@@ -22,18 +22,18 @@ xmbp xp p1e vcmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 p
 xmbn xn p1e vcmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * Flip, Cf top plate to the output
-xffp outp tfp p2 p2b vdd vss bootstrap_switch w=6 cb=250f
-xffn outn tfn p2 p2b vdd vss bootstrap_switch w=6 cb=250f
+xffp outp tfp p2 p2b vdd vss bootstrap_w6
+xffn outn tfn p2 p2b vdd vss bootstrap_w6
 
 * Hold, Cs halves to the output until the strobe
-xhap outp tap hold holdb vdd vss bootstrap_switch w=6 cb=250f
-xhbp outp tbp hold holdb vdd vss bootstrap_switch w=6 cb=250f
-xhan outn tan hold holdb vdd vss bootstrap_switch w=6 cb=250f
-xhbn outn tbn hold holdb vdd vss bootstrap_switch w=6 cb=250f
+xhap outp tap hold holdb vdd vss bootstrap_w6
+xhbp outp tbp hold holdb vdd vss bootstrap_w6
+xhan outn tan hold holdb vdd vss bootstrap_w6
+xhbn outn tbn hold holdb vdd vss bootstrap_w6
 
 * Output short while sampling
 * The outputs are tied to each other, not to VCM, so the common-mode loop keeps control through p1
-xrs outp outn p1 p1b vdd vss bootstrap_switch w=2 cb=30f $ small, as it carries only the OTA offset current and its boost capacitor charges from OUTP
+xrs outp outn p1 p1b vdd vss bootstrap_w2 $ small, as it carries only the OTA offset current and its boost capacitor charges from OUTP
 
 * DAC switches
 * VREFP through lvt PMOS with body at VREFP, 247 ohm at ss, 1.62 V, -40 C

@@ -22,11 +22,10 @@ rsourcen sourcen sinn 25
 * Sampling state, p1 and p1e on, every other switch off
 vsvcmx svcmx0 0 0.35
 rsvcmx svcmx0 svcmx 10
-vsvcm svcm 0 0.8
 vsout sout 0 0.8
 vsvrefp svrefp 0 1.05
 vsvrefn svrefn 0 0.55
-xsample sinp sinn sxp sxn sout sout svcm svcmx svrefp svrefn
+xsample sinp sinn sxp sxn sout sout svcmx svrefp svrefn
 + vdd vss vdd vss vdd vss vdd
 + vss vdd vss vdd vss vdd vss vdd vdd vss mdac
 

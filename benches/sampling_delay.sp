@@ -86,7 +86,7 @@ vsel4b sel4b 0 {vdd}
 voutp outp 0 0.8
 voutn outn 0 0.8
 
-xdut inp inn xp xn outp outn vcm vcmx vrefp vrefn p1 p1b p1e p2 p2b hold holdb
+xdut inp inn xp xn outp outn vcmx vrefp vrefn p1 p1b p1e p2 p2b hold holdb
 + sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd 0 mdac
 
 * OTA input capacitance, estimated

@@ -33,10 +33,6 @@ xmrelease control clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xmkick control clk bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtrack control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Estimate wire loads
-cw_gate gate vss 2f
-cw_top top vss 2f
-
 .ends bootstrap_w12
 
 * Input switches of the Cs halves, flip and hold switches
@@ -65,10 +61,6 @@ xmrelease control clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xmkick control clk bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtrack control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Estimate wire loads
-cw_gate gate vss 2f
-cw_top top vss 2f
-
 .ends bootstrap_w6
 
 * Output short
@@ -96,10 +88,6 @@ xmfollow in gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xmrelease control clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmkick control clk bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtrack control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Estimate wire loads
-cw_gate gate vss 2f
-cw_top top vss 2f
 
 .ends bootstrap_w2
 

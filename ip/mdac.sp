@@ -1,11 +1,20 @@
 * MDAC switched-capacitor array
 
-.subckt mdac inp inn xp xn outp outn vcm vcmx vrefp vrefn
+.subckt mdac inp inn xp xn outp outn vcmx vrefp vrefn
 + p1 p1b p1e p2 p2b hold holdb
 + sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd vss
 
 * Capacitors
-xcaps xp xn tfp tap tbp tfn tan tbn vss cap_array
+* Unit 0.25 pF, w = l = 11.03 um at 2 fF/um2; Cf two units, Cs two half units
+* Each unit is its own instance so it draws its own mismatch; top plate (c0) on the summing node
+xcfp1 xp tfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfp2 xp tfp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcap xp tap sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcbp xp tbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn1 xn tfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfn2 xn tfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcan xn tan sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcbn xn tbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Input sampling, one bootstrapped switch a top plate
 * Switch width follows the plate, so every plate tracks with the same time constant
@@ -48,7 +57,4 @@ xdan2 tan sel2b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=1
 xdbn tbn sel3 vrefn vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
 xdbn2 tbn sel4b vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* Wire loads
-cwxp xp vss 5f
-cwxn xn vss 5f
 .ends mdac

@@ -11,7 +11,7 @@ xphase clk trim0 trim1 trim2 delay_bias ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
 + hold holdb strobe strobeb dac dacb p1 p2 p2e vdd vss phase_gen
 
 * Capacitor array and its switches
-xmdac inp inn xp xn outp outn vcm vcmx vrefp vrefn ph1 ph1b ph1e ph2 ph2b hold holdb
+xmdac inp inn xp xn outp outn vcmx vrefp vrefn ph1 ph1b ph1e ph2 ph2b hold holdb
 + sel1 sel1b sel2 sel2b sel3 sel3b sel4 sel4b vdd vss mdac
 
 * Amplifier

@@ -29,11 +29,13 @@ tables:
 	$(PYTHON) scripts/delay_table.py
 
 # Drawn cells, each extracted by Magic into build/extraction/CELL.spice with its parallel fingers merged
-DRAWN := ota
+DRAWN := ota bootstrap_w12 bootstrap_w6 bootstrap_w2 mdac
 
-# OTA layout in build/gds/ota.gds, its devices drawn by Magic in build/ota_devices
+# Layouts in build/gds, their devices drawn by Magic in build/ota_devices and build/layout_devices
 layout: install
 	$(PYTHON) scripts/ota_layout.py
+	$(PYTHON) scripts/layout/bootstrap.py
+	$(PYTHON) scripts/layout/mdac.py
 	for cell in $(DRAWN); do $(PYTHON) scripts/layout/extract.py $$cell; done
 
 trim/codes.spice: trim/codes.csv scripts/trim_codes.py

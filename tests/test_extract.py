@@ -12,7 +12,8 @@ import extract  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts", "layout", "extract.py")
 
-# Three fingers of one device, the last one turned, a shorted dummy and a wire capacitor
+# Three fingers of one device, the last one turned, a shorted dummy, a capacitor unit, a shorted
+# dummy unit and a wire capacitor
 MAGIC = """* NGSPICE file created from pair_flat.ext - technology: sky130A
 
 .subckt pair_flat
@@ -22,6 +23,7 @@ X2 tail in out tail sky130_fd_pr__pfet_01v8_lvt ad=6 pd=40
 + as=3 ps=20 w=10 l=0.35
 X3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=153.7 ps=1.09074k w=10 l=0.35
 X4 out vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X5 vss vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 C0 in out 0.25f
 C1 in tail 0
 .ends
@@ -68,6 +70,7 @@ def test_dummy_dropped_and_subckt_in_port_order():
     assert sum(line.startswith("X") for line in text.splitlines()) == 2
     assert "tail tail tail tail" not in text
     assert instance(text, "cap_mim").nodes == ["out", "vss"]
+    assert "vss vss" not in text
     assert "C0 in out 0.25f" in text
     assert "in tail 0" not in text
 

@@ -142,7 +142,8 @@ def read_netlist(text):
 
 
 def is_dummy(element):
-    return element.is_mos and len(set(element.nodes)) == 1
+    """A transistor or capacitor unit with every terminal on one net, such as the array's dummy ring."""
+    return element.name[0].upper() == "X" and len(set(element.nodes)) == 1
 
 
 def merge_fingers(elements):
@@ -258,16 +259,28 @@ def run_magic(cell, gds, folder):
         return spice.read(), ext.read()
 
 
+def find_schematic(cell):
+    """The file under ip/ that defines the cell, ip/CELL.sp first."""
+    folder = os.path.join(ROOT, "ip")
+    own = os.path.join(folder, f"{cell}.sp")
+    candidates = [own] + sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".sp"))
+    for path in candidates:
+        if os.path.isfile(path) and re.search(rf"^\.subckt\s+{re.escape(cell)}\s", open(path).read(), re.M | re.I):
+            return path
+    return own
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
     parser.add_argument("--gds", help="default build/gds/CELL.gds")
-    parser.add_argument("--schematic", help="file with the .subckt line whose port order is kept (default ip/CELL.sp)")
+    parser.add_argument("--schematic", help="file with the .subckt line whose port order is kept (default: the file "
+                        "under ip/ that defines CELL)")
     parser.add_argument("--out", help="default build/extraction/CELL.spice")
     options = parser.parse_args()
     cell = options.cell
     gds = options.gds or os.path.join(ROOT, "build", "gds", f"{cell}.gds")
-    schematic = options.schematic or os.path.join(ROOT, "ip", f"{cell}.sp")
+    schematic = options.schematic or find_schematic(cell)
     out = options.out or os.path.join(ROOT, "build", "extraction", f"{cell}.spice")
     folder = os.path.join(os.path.dirname(os.path.abspath(out)), cell)
 
@@ -285,7 +298,8 @@ def main():
         spice, ext = run_magic(cell, gds, folder)
         elements = read_netlist(spice)
         fingers = sum(element.is_mos for element in elements)
-        dummies = sum(is_dummy(element) for element in elements)
+        dummies = sum(is_dummy(element) for element in elements if element.is_mos)
+        dummy_units = sum(is_dummy(element) for element in elements if not element.is_mos)
         if not fingers:
             raise ExtractionError("Magic found no transistor")
 
@@ -298,7 +312,7 @@ def main():
     with open(out, "w") as handle:
         handle.write(text)
     log(f"{fingers} fingers ({dummies} shorted dummies dropped) became {transistors} transistors; "
-        f"{devices} other devices, {capacitors} wiring capacitors")
+        f"{devices} other devices ({dummy_units} shorted dummies dropped), {capacitors} wiring capacitors")
     if re.search(r"\bVSUBS\b", text):
         log("note: the substrate reaches no port and stays the inner node VSUBS")
     log(f"wrote {os.path.relpath(out, ROOT)}")

@@ -15,7 +15,7 @@ bresidue residue 0 v = (v(nsptopa) + v(nsptopb) - v(nsntopa) - v(nsntopb)) / 2
 
 * Input at 0.8 V common mode, 25 ohm a side
 vsourcep sourcep 0 dc 0.8 ac 1
-vsourcen sourcen 0 dc 0.8
+vsourcen sourcen 0 dc 0.8 ac 0
 rsourcep sourcep sinp 25
 rsourcen sourcen sinn 25
 
@@ -59,14 +59,22 @@ set noaskquit
 op
 let kt = 1.380649e-23 * v(kelvin)
 let resistance = v(rcheck) / 1u
-let cfp = @c.xsample.xcaps.xcfp1.c1[capacitance] + @c.xsample.xcaps.xcfp2.c1[capacitance]
-let csp = @c.xsample.xcaps.xcap.c1[capacitance] + @c.xsample.xcaps.xcbp.c1[capacitance]
-let cfn = @c.xsample.xcaps.xcfn1.c1[capacitance] + @c.xsample.xcaps.xcfn2.c1[capacitance]
-let csn = @c.xsample.xcaps.xcan.c1[capacitance] + @c.xsample.xcaps.xcbn.c1[capacitance]
-let ktc_ideal = sqrt(kt / (cfp + csp) + kt / (cfn + csn))
-let csample_pf = (cfp + csp + cfn + csn) / 2 * 1e12
 set kt = "$&kt"
 set resistance = "$&resistance"
+
+* Read each side's sampling capacitance from the current into VCMX at 1 kHz
+* The extracted MDAC renumbers its capacitors, so the bench measures them instead of reading the instances.
+ac lin 1 1k 1k
+let sample_p = abs(imag(i(vsvcmx))) / (2 * pi * 1e3)
+set sample_p = "$&sample_p"
+alter vsourcep acmag = 0
+alter vsourcen acmag = 1
+ac lin 1 1k 1k
+let sample_n = abs(imag(i(vsvcmx))) / (2 * pi * 1e3)
+alter vsourcep acmag = 1
+alter vsourcen acmag = 0
+let ktc_ideal = sqrt($kt / $sample_p + $kt / sample_n)
+let csample_pf = ($sample_p + sample_n) / 2 * 1e12
 set ktc_ideal = "$&ktc_ideal"
 set csample_pf = "$&csample_pf"
 

@@ -41,20 +41,23 @@ DEVICES = {
 
 # The row from left to right, with the gap in um between neighbouring diffusion edges or column centres
 ROW = [
+    ("column", "clk"), 0.5, ("device", "kick"), 0.7, ("device", "release"), 0.4, ("tap", "vdd"), 0.5,
     ("column", "clkb"), 0.5, ("device", "ground"), 0.4, ("device", "discharge"), 0.5, ("column", "vdd"), 0.5,
-    ("device", "cascode"), 0.5, ("column", "gate"), 0.5, ("device", "track"), 0.4, ("device", "kick"), 0.5,
-    ("column", "clk"), 0.6, ("column", "control"), 0.5, ("device", "release"), 0.4, ("tap", "vdd"), 1.9,
+    ("device", "cascode"), 0.5, ("column", "gate"), 0.5, ("device", "track"), 0.5, ("column", "control"), 0.7,
     ("device", "charge"), 0.4, ("device", "boost"), 0.4, ("tap", "top"), 0.9, ("device", "follow"), 0.4,
     ("device", "main"),
 ]
 
 # Tracks below the row (drains and sources) and above it (gates), counted from the row outwards
-LOWER_TRACK = {"bottom": 0, "middle": 1, "control": 1, "top": 1, "gate": 2}
-UPPER_TRACK = {"clkb": 0, "vdd": 0, "clk": 0, "gate": 1, "control": 2}
+LOWER_TRACK = {"gate": 0, "control": 1, "top": 1, "middle": 2, "bottom": 3}
+UPPER_TRACK = {"clkb": 0, "vdd": 0, "clk": 0, "gate": 0, "control": 1}
 
 # Columns through the row: lower end, upper end
 COLUMNS = {"clkb": ("pin", "upper"), "clk": ("pin", "upper"), "vdd": ("rail", "upper"),
            "gate": ("lower", "upper"), "control": ("lower", "upper")}
+
+# Inner nets labelled in the written cells, so that the extracted netlist keeps their names
+INNER_NETS = ["gate", "top", "bottom", "middle", "control"]
 
 # Heights in um
 VSS_RAIL = (0.0, 0.9)
@@ -68,11 +71,13 @@ UPPER_CLEARANCE = 1.0
 MARGIN = 0.3
 COLUMN_SPACE = 0.5
 PIN_HEIGHT = 1.2
+SIGNAL_WIDTH = 1.1
+CLOCK_WIDTH = 0.6
 TAP_WIDTH = 0.41
 WELL_ENCLOSURE = 0.2
 IMPLANT_ENCLOSURE = 0.125
 
-# The top plate's pad keeps 1.34 um of capm.11 from the capacitor, as in the OTA
+# The top plate's pad sits this far below the bottom plate to keep the 1.34 um of capm.11 from capm
 TOP_PAD_DROP = 1.9
 
 _cells = {}
@@ -84,8 +89,9 @@ def log(message):
 
 
 class Switch:
-    def __init__(self, cell, width, height, pins):
+    def __init__(self, cell, width, height, pins, nets):
         self.cell, self.width, self.height, self.pins = cell, width, height, pins
+        self.nets = nets
 
 
 def device_key(model, width, fingers):
@@ -184,12 +190,16 @@ class Router:
             self.draw.via1(x, y, 0.13, 0.16)
             self.draw.rect(MET2, x - 0.13, y, x + 0.13, HOP_Y)
         else:
-            self.draw.rect(MET2, x - 0.25, 0.0, x + 0.25, HOP_Y + 0.16)
+            self.draw.rect(MET2, x - CLOCK_WIDTH / 2, 0.0, x + CLOCK_WIDTH / 2, HOP_Y + 0.16)
 
-    def tracks(self, extra=()):
-        for (side, net), xs in list(self.points.items()) + list(extra):
+    def tracks(self):
+        """Draw every track and return a point on each for its net's label."""
+        points = {}
+        for (side, net), xs in self.points.items():
             y = self.track_y(side, net)
             self.draw.rect(MET2, min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+            points.setdefault(net, (MET2, kit.snap(min(xs)), kit.snap(y)))
+        return points
 
 
 def tap(draw, x0, y0, x1, y1, kind):
@@ -256,8 +266,8 @@ def build(name):
     # Put the capacitor left of the signal columns, and move everything right where it does not fit
     capacitor = cells[capacitor_key(sizes["cap"])]
     plate = kit.boxes(capacitor, MET3)[0]
-    cap_dx = centers["main"] - 1.2 - COLUMN_SPACE - plate[2]
-    left = min(plate[0] + cap_dx, min(columns.values()) - 0.25,
+    cap_dx = centers["main"] - 0.2 - SIGNAL_WIDTH - COLUMN_SPACE - plate[2]
+    left = min(plate[0] + cap_dx, min(columns.values()) - CLOCK_WIDTH / 2,
                min(centers[label] - kit.boxes(device_cell[label], DIFF)[0][2] for label in centers) - 0.2)
     shift = kit.snap(max(0.0, MARGIN + 0.3 - left))
     cap_dx = kit.snap(cap_dx + shift)
@@ -268,14 +278,14 @@ def build(name):
               for label, center in centers.items()}
     main = placed["main"]
     main_x = centers["main"] + shift
-    in_column = (main_x - 1.2, main_x - 0.2)
-    out_column = (main_x + 0.2, main_x + 1.2)
+    in_column = (main_x - 0.2 - SIGNAL_WIDTH, main_x - 0.2)
+    out_column = (main_x + 0.2, main_x + 0.2 + SIGNAL_WIDTH)
     top_track_y = lower - LOWER_TRACK["top"] * TRACK_PITCH
     cap_dy = kit.snap(top_track_y + TOP_PAD_DROP - plate[1])
 
     cell = gdstk.Cell(name)
-    draw_ = kit.Drawing(cell)
-    router = Router(draw_, lower, upper)
+    drawing = kit.Drawing(cell)
+    router = Router(drawing, lower, upper)
 
     # Place the devices and the capacitor
     for device in placed.values():
@@ -302,25 +312,25 @@ def build(name):
     in_xs = [follow_x] + [(box[0] + box[2]) / 2 for box in main.stripes[0::2]]
     out_xs = [(box[0] + box[2]) / 2 for box in main.stripes[1::2]]
     for sx in in_xs:
-        draw_.via1(sx, in_y, 0.13, 0.16)
+        drawing.via1(sx, in_y, 0.13, 0.16)
     for sx in out_xs:
-        draw_.via1(sx, out_y, 0.13, 0.16)
+        drawing.via1(sx, out_y, 0.13, 0.16)
     in_via = main_x - 0.7
     out_via = main_x + 0.7
-    draw_.rect(MET2, min(in_xs + [in_via]) - 0.13, in_y - 0.16, max(in_xs + [in_via]) + 0.13, in_y + 0.16)
-    draw_.rect(MET2, min(out_xs + [out_via]) - 0.13, out_y - 0.16, max(out_xs + [out_via]) + 0.13, out_y + 0.16)
-    draw_.via2(in_via, in_y)
-    draw_.via2(out_via, out_y)
+    drawing.rect(MET2, min(in_xs + [in_via]) - 0.13, in_y - 0.16, max(in_xs + [in_via]) + 0.13, in_y + 0.16)
+    drawing.rect(MET2, min(out_xs + [out_via]) - 0.13, out_y - 0.16, max(out_xs + [out_via]) + 0.13, out_y + 0.16)
+    drawing.via2(in_via, in_y)
+    drawing.via2(out_via, out_y)
 
     # Join the main switch's gate contacts above and below, around its right side
     top_bar = span(main.top_pads)
-    draw_.rect(MET1, *top_bar)
+    drawing.rect(MET1, *top_bar)
     if main.bottom_pads:
         bottom_bar = span(main.bottom_pads)
         side = main.stripes[-1][2] + 0.25 + 0.115
-        draw_.rect(MET1, bottom_bar[0], bottom_bar[1], side + 0.115, bottom_bar[3])
-        draw_.rect(MET1, top_bar[0], top_bar[1], side + 0.115, top_bar[3])
-        draw_.rect(MET1, side - 0.115, bottom_bar[1], side + 0.115, top_bar[3])
+        drawing.rect(MET1, bottom_bar[0], bottom_bar[1], side + 0.115, bottom_bar[3])
+        drawing.rect(MET1, top_bar[0], top_bar[1], side + 0.115, top_bar[3])
+        drawing.rect(MET1, side - 0.115, bottom_bar[1], side + 0.115, top_bar[3])
     first_pad = min(main.top_pads, key=lambda box: box[0])
     router.rise("gate", (first_pad[0] + first_pad[2]) / 2, first_pad[1])
 
@@ -336,13 +346,13 @@ def build(name):
         else:
             y_low = HOP_Y
             router.hop(x, net)
-            pins[net] = (MET2, (kit.snap(x - 0.25), 0.0, kit.snap(x + 0.25), PIN_HEIGHT))
-        draw_.rect(MET1, x - 0.115, y_low, x + 0.115, y_high)
+            pins[net] = (MET2, (kit.snap(x - CLOCK_WIDTH / 2), 0.0, kit.snap(x + CLOCK_WIDTH / 2), PIN_HEIGHT))
+        drawing.rect(MET1, x - 0.115, y_low, x + 0.115, y_high)
 
     # Tie the wells through their taps
     for net, (x0, x1) in taps.items():
         y0 = row_top - max(1.0, tallest)
-        tap(draw_, x0, y0, x1, row_top, "n")
+        tap(drawing, x0, y0, x1, row_top, "n")
         router.drop(net, (x0 + x1) / 2, y0 + 0.1)
 
     # Draw the wells and merge the implants of neighbouring devices
@@ -352,10 +362,10 @@ def build(name):
         boxes = [box for label in members for box in placed[label].well]
         boxes += [(x0 - WELL_ENCLOSURE, row_top - max(1.0, tallest) - WELL_ENCLOSURE, x1 + WELL_ENCLOSURE,
                    row_top + WELL_ENCLOSURE)]
-        draw_.rect(NWELL, *span(boxes))
-    for group, layer in ((["ground", "discharge", "cascode", "track", "kick"], NSDM), (["follow", "main"], NSDM),
+        drawing.rect(NWELL, *span(boxes))
+    for group, layer in ((["ground", "discharge", "cascode", "track"], NSDM), (["follow", "main"], NSDM),
                          (["charge", "boost"], PSDM)):
-        draw_.rect(layer, *span([placed[label].implant for label in group]))
+        drawing.rect(layer, *span([placed[label].implant for label in group]))
 
     # Bring the top plate down to its track, on met4 beside the bottom plate
     plate_box = shifted(plate, cap_dx, cap_dy)
@@ -365,30 +375,33 @@ def build(name):
     charge_x = (placed["charge"].stripes[1][0] + placed["charge"].stripes[1][2]) / 2
     top_x = kit.snap(min(max(charge_x + 0.5, top_metal[0] + 0.4), top_metal[2] - 0.4))
     top_y = top_track_y
-    draw_.via2(top_x, top_y)
-    draw_.square(MET3, top_x, top_y, 0.3)
-    draw_.via3(top_x, top_y)
-    draw_.rect(MET4, top_x - 0.2, top_y - 0.2, top_x + 0.2, top_metal[1] + 0.3)
+    drawing.via2(top_x, top_y)
+    drawing.square(MET3, top_x, top_y, 0.3)
+    drawing.via3(top_x, top_y)
+    drawing.rect(MET4, top_x - 0.2, top_y - 0.2, top_x + 0.2, top_metal[1] + 0.3)
 
     # Bring the bottom plate down to its track on met3
     bottom_x = kit.snap(plate_box[2] - 0.4)
     bottom_y = router.track_y("lower", "bottom")
-    draw_.rect(MET3, bottom_x - 0.2, bottom_y - 0.2, bottom_x + 0.2, plate_box[1] + 0.1)
-    draw_.via2(bottom_x, bottom_y)
+    drawing.rect(MET3, bottom_x - 0.2, bottom_y - 0.2, bottom_x + 0.2, plate_box[1] + 0.1)
+    drawing.via2(bottom_x, bottom_y)
 
     # Draw the tracks
-    router.tracks([(("lower", "top"), [top_x]), (("lower", "bottom"), [bottom_x])])
+    router.points[("lower", "top")].append(top_x)
+    router.points[("lower", "bottom")].append(bottom_x)
+    track_points = router.tracks()
+    nets = {net: track_points[net] for net in INNER_NETS}
 
     # Draw the rails, the substrate tap under vss
     width = kit.snap(max(out_column[1], main.implant[2], main.stripes[-1][2] + 0.6) + MARGIN)
     height = kit.snap(max(plate_box[3], upper + max(UPPER_TRACK.values()) * TRACK_PITCH + 0.16) + MARGIN)
-    draw_.rect(MET1, 0, VSS_RAIL[0], width, VSS_RAIL[1])
-    draw_.rect(MET1, 0, VDD_RAIL[0], width, VDD_RAIL[1])
-    tap(draw_, 0.5, 0.23, width - 0.5, 0.67, "p")
+    drawing.rect(MET1, 0, VSS_RAIL[0], width, VSS_RAIL[1])
+    drawing.rect(MET1, 0, VDD_RAIL[0], width, VDD_RAIL[1])
+    tap(drawing, 0.5, 0.23, width - 0.5, 0.67, "p")
 
     # Run the signal columns up to the top edge
-    draw_.rect(MET3, in_column[0], in_y - 0.2, in_column[1], height)
-    draw_.rect(MET3, out_column[0], out_y - 0.2, out_column[1], height)
+    drawing.rect(MET3, in_column[0], in_y - 0.2, in_column[1], height)
+    drawing.rect(MET3, out_column[0], out_y - 0.2, out_column[1], height)
     pins["in"] = (MET3, (kit.snap(in_column[0]), kit.snap(height - PIN_HEIGHT), kit.snap(in_column[1]), height))
     pins["out"] = (MET3, (kit.snap(out_column[0]), kit.snap(height - PIN_HEIGHT), kit.snap(out_column[1]), height))
     pins["vss"] = (MET1, (0.0, VSS_RAIL[0], width, VSS_RAIL[1]))
@@ -401,7 +414,7 @@ def build(name):
     if x0 < -1e-6 or y0 < -1e-6 or x1 > width + 1e-6 or y1 > height + 1e-6:
         raise RuntimeError(f"{name}: shapes reach ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) "
                            f"outside {width:.3f} x {height:.3f}")
-    return Switch(cell, width, height, pins)
+    return Switch(cell, width, height, pins, nets)
 
 
 def main():
@@ -412,6 +425,8 @@ def main():
         drawing = kit.Drawing(cell)
         for net, (layer, (x0, y0, x1, y1)) in switch.pins.items():
             drawing.label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
+        for net, (layer, x, y) in switch.nets.items():
+            drawing.label(layer, net, x, y)
         library = gdstk.Library(name)
         library.add(cell)
         path = os.path.join(OUTPUT_DIR, name + ".gds")

@@ -29,7 +29,8 @@ tables:
 	$(PYTHON) scripts/delay_table.py
 
 # Drawn cells, each extracted by Magic into build/extraction/CELL.spice with its parallel fingers merged
-DRAWN := ota bootstrap_w12 bootstrap_w6 bootstrap_w2 mdac
+# (the MDAC's script extracts its own, to print the summing nodes' coupling)
+DRAWN := ota bootstrap_w12 bootstrap_w6 bootstrap_w2
 
 # Layouts in build/gds, their devices drawn by Magic in build/ota_devices and build/layout_devices
 layout: install

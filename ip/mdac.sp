@@ -16,7 +16,7 @@ xcfn2 xn tfn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcan xn tan sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcbn xn tbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Input sampling, one bootstrapped switch a top plate
+* Input sampling, one bootstrapped switch a plate
 * Switch width follows the plate, so every plate tracks with the same time constant
 xsfp inp tfp p1 p1b vdd vss bootstrap_w12
 xsap inp tap p1 p1b vdd vss bootstrap_w6

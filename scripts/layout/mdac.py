@@ -41,7 +41,12 @@ RAIL_REACH = 0.6
 
 # Names of the N half for every net that has a side
 MIRROR = {"inp": "inn", "xp": "xn", "outp": "outn", "tfp": "tfn", "tap": "tan", "tbp": "tbn",
-          "sel1b": "sel2b", "sel2": "sel1", "sel3b": "sel4b", "sel4": "sel3"}
+          "sel1b": "sel2b", "sel2": "sel1", "sel3b": "sel4b", "sel4": "sel3",
+          "xsfp_top": "xsfn_top", "xsfp_bottom": "xsfn_bottom", "xsap_top": "xsan_top",
+          "xsap_bottom": "xsan_bottom", "xsbp_top": "xsbn_top", "xsbp_bottom": "xsbn_bottom"}
+
+# Input switches by plate, named as in the schematic
+INPUT_SWITCHES = {"tfp": "xsfp", "tap": "xsap", "tbp": "xsbp"}
 PORTS = ["inp", "inn", "xp", "xn", "outp", "outn", "vcmx", "vrefp", "vrefn", "p1", "p1b", "p1e", "p2", "p2b",
          "hold", "holdb", "sel1", "sel1b", "sel2", "sel2b", "sel3", "sel3b", "sel4", "sel4b", "vdd", "vss"]
 
@@ -264,6 +269,14 @@ def draw_bank(half, cells, y_inner):
             cell = drawn[name]
             half.cell.add(gdstk.Reference(cell.cell, (x, y_inner + cell.height), x_reflection=True))
             pins = reflected_pins(cell, x, y_inner + cell.height)
+
+            # Name the boost plates of the input switches, which the noise bench holds charged
+            # Sign-off names an inner net of a flat extraction instance_net, so the labels take that form.
+            if nets["clk"] == "p1":
+                instance = INPUT_SWITCHES[nets["out"]]
+                cx, cy = boost_centre(cell)
+                half.label(MET4, f"{instance}_top", x + cx, y_inner + cell.height - cy)
+                half.label(MET3, f"{instance}_bottom", x + cx, y_inner + cell.height - cy)
             for port, net in nets.items():
                 layer, (x0, y0, x1, y1) = pins[port]
                 centre = (x0 + x1) / 2
@@ -424,6 +437,12 @@ def draw_half(cells, w2):
     return half, {"x_drop": x_drop, "x_column": x_column, "riser": riser, "array": (array_left, array_right)}
 
 
+def boost_centre(cell):
+    """Centre of a switch cell's boost capacitor, where both of its plates lie."""
+    (x0, y0, x1, y1), = kit.boxes(cell.cell, kit.CAPM)
+    return (x0 + x1) / 2, (y0 + y1) / 2
+
+
 def short_origin(w2):
     """Where the turned short's pads straddle the axis."""
     centres = [(w2.pins[port][1][0] + w2.pins[port][1][2]) / 2 for port in ("in", "out")]
@@ -442,6 +461,12 @@ def draw_short(top, w2, layout):
         pins[port] = (layer, (min(p, r), min(q, s), max(p, r), max(q, s)))
     riser = layout["riser"]
     x_drop = layout["x_drop"]
+
+    # Name the boost plates
+    cx, cy = boost_centre(w2)
+    for layer, net in ((MET4, "xrs_top"), (MET3, "xrs_bottom")):
+        mark = kit.LABELS[layer]
+        top.add(gdstk.Label(net, (snap(x0 - cy), snap(y0 - cx)), layer=mark[0], texttype=mark[1]))
 
     # Join the pads to the drops
     for port in ("in", "out"):

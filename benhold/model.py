@@ -17,8 +17,9 @@ from .rawfile import read_raw
 BLOCKS = ["ota_loop", "caps", "sampling", "sampling_delay", "switches", "noise", "comparator", "phase_gen",
           "ota_step", "flash"]
 SOURCE_RESISTANCE = 25.0
-# The sampling bench loads each summing node with 0.25 pF for the OTA input and 5 fF of wire
-SAMPLING_LOAD = 0.255e-12
+# The sampling bench loads each summing node with 0.25 pF for the OTA input, and the drawn MDAC adds
+# about 40 fF of its own wiring (the coupling that make layout prints)
+SAMPLING_LOAD = 0.29e-12
 REFERENCE_RESISTANCE = 10.0
 # Edges of the phase generator bench's clock: its rising edges cross half the supply 5.05 ns into
 # each 100 ns period, and the bench times the edges of period 1

@@ -1,7 +1,7 @@
 Block figures
 =============
 
-Every figure on this page is from the schematic, with junction areas and estimated wire loads, made while the blocks were designed, at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise. Each table names the run that made it. Runs at the slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners were made while the blocks were designed, with the same benches.
+Every figure on this page is from the schematic, with junction areas and estimated wire loads, made while the blocks were designed, at the typical corner (tt, 1.8 V, 27 C) unless the text or a column says otherwise. The figures of drawn cells say that they are extracted. Each table names the run that made it. Runs at the slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners were made while the blocks were designed, with the same benches.
 
 Switches
 --------
@@ -48,6 +48,32 @@ Run: ``signoff sim signoff/benhold.toml switches --corner typical``, and the sam
      - 49.0 ohm
 
 Every switch meets its budget at the three corners (100 ohm and 10 % for the input switches, 300 ohm for the flip and DAC switches). The input-switch spread at the slow corner is 9.3 %, close to its 10 % limit, because the main device's body sits at vss.
+
+Each bootstrapped size in use is its own subcircuit in ``ip/bootstrap_switch.sp`` (``bootstrap_w12``, ``bootstrap_w6``, ``bootstrap_w2`` and the flash's ``bootstrap_w1``). The split left the stage unchanged: the ramp at typical on commit 10ad951 gave a residue error of 0.26829 mV, a hold error of 0.19894 mV and a common mode 6.343 and 2.691 mV off VCM at the strobe and the residue instant, against 0.26828, 0.19890, 6.341 and 2.694 mV in the clean-clone run of commit 26439c2. The boost capacitors' sides were rounded to 0.01 um, which accounts for the few microvolts.
+
+The three sizes in the MDAC are drawn by ``scripts/layout/bootstrap.py``, each a cell of its own, with the main device in fingers of 3 um (four for W 12, two for W 6). The boost capacitor sits above the devices, its bottom plate on the switched node, and the boosted gate runs on the tracks nearest the device row, away from the signal pads. The drawn cells lose the schematic's estimated wire loads. Runs: ``signoff sim signoff/benhold.toml switches`` at each corner on commit 939b57b, which simulates the extracted cells, against ``--schematic`` on commit 5681656.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Input switch, W 12, largest Ron, extracted (schematic)
+     - 78.7 (74.6) ohm
+     - 84.8 (78.2) ohm
+     - 72.8 (79.2) ohm
+   * - Input Ron spread over 0.55 to 1.05 V, extracted (schematic)
+     - 6.2 (5.4) %
+     - 10.2 (8.5) %
+     - 3.7 (3.6) %
+   * - Flip, hold and reset, W 6, largest Ron, extracted (schematic)
+     - 162 (151) ohm
+     - 176 (160) ohm
+     - 149 (165) ohm
+
+About a third of the rise comes from the 3 um fingers, which fall in another model bin than one wide device, and the rest from the gate and top nets' extracted capacitance (7.7 fF on the gate of W 12 against the 2 fF once estimated), which lowers the boosted gate by about 38 mV at typical. The input-switch spread at slow, 10.2 %, is over its 10 % budget. It stands in ``signoff/pending`` (``input_switch_spread``). The residue rows judge its effect on the stage.
 
 Phase generator
 ---------------
@@ -211,7 +237,64 @@ With 6 mismatch samples of the flash bench at typical the thresholds moved by at
 Capacitor array
 ---------------
 
-Run: ``signoff sim signoff/benhold.toml caps --corner typical --samples 10``. Cs = Cf = 500 fF on each side, and the sigma of Cs/Cf over its mean is 0.025 % (0.04 % over 30 samples in the sign-off run), against 0.15 %.
+The bench reads the array through the MDAC's own pins and switches, in the amplify phase: the flip switches connect Cf to the outputs and the DAC switches connect the Cs halves to the references. A slow differential ramp on the outputs and then on the references drives current into the summing nodes, which sources hold, and each capacitance is that current over the slope. An AC analysis cannot be used, because the boosted gates of the flip switches float in the operating point and leave the switches off at slow. Runs: ``signoff run signoff/mdac.toml`` on commit 939b57b (the drawn array) and ``signoff sim signoff/benhold.toml caps --schematic`` on commit 707bad2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Cf, Cs a side, schematic
+     - 500.0, 500.0 fF
+     - 567.0, 567.1 fF
+     - 437.4, 437.5 fF
+   * - Cf, Cs a side, extracted
+     - 525.4, 525.4 fF
+     -
+     -
+   * - Cs/Cf sigma over mean, 30 samples
+     - 0.025 % extracted (0.034 % schematic)
+     -
+     - 
+   * - Nominal Cs/Cf, extracted against schematic
+     - -0.008 %
+     - -0.006 %
+     - -0.009 %
+
+Each unit gains about 12.7 fF between its plates in the extraction, from the summing-node sheet over the bottom plates' margins, so both Cs and Cf grow by 5 % and the ratio holds.
+
+MDAC layout
+-----------
+
+``scripts/layout/mdac.py`` draws the MDAC as one cell, 190 by 146 um: the eight unit capacitors, the thirteen bootstrapped switches, the two bottom-plate switches and the eight DAC switches. It places devices from Magic's kit generators and the switch cells of ``scripts/layout/bootstrap.py`` and writes the wiring of the P half out, then reflects it about the horizontal axis with the nets renamed, so the N half is its mirror image. It reads no schematic and routes nothing automatically.
+
+The array is two rows of four units inside a ring of 16 dummy units, both plates of each dummy on vss. The P row reads Cf, Cs a, Cs b, Cf and the N row below it the same, so each side's Cf and Cs halves share one centroid. Each summing node is one met4 sheet over its row, which covers every gap between the units, so each unit sees the same coupling from its own summing node; with bars in place of a sheet Cs came out 0.105 fF above Cf. The summing nodes leave at the right edge on met5 toward the OTA. A vss shield runs along the axis between the rows. The bottom-plate leads run on met2 under the outer dummies to a bank of switches above the P row (below the N row): the input, flip and hold switches of each plate and the DAC pair of each Cs half sit beside their plates. The output short sits on the axis at the right edge, with the two bottom-plate switches.
+
+After writing the GDS the script extracts the cell and prints each side's summing-node coupling. Run: ``make layout`` on commit 939b57b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling of xp (xn alike)
+     - fF
+   * - to its own plates, Cf, Cs a, Cs b (beyond the MIM devices)
+     - 25.381, 12.691, 12.691 (Cs less Cf +0.001)
+   * - to the other side's plates
+     - 0.000
+   * - to its own output, outp
+     - 0.046
+   * - to the other output, outn
+     - 0.000
+   * - to everything else, vss 35.2, vcmx 3.4, p1e 0.5
+     - 39.7
+
+The summing node carries about 40 fF to other nets, against the 5 fF once estimated, most of it along the 100 um of met5 to the bottom-plate switches at the right edge. The bank is one row 155 um wide against an array of 94 um, so about 70 um beside the array is empty, and a later pass can fold the bank to shorten that run.
+
+.. figure:: mdac_layout.png
+
+   Layout of the MDAC, P half above the axis.
 
 Trim
 ----

@@ -361,7 +361,7 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise is an estimate from two stationary ``.noise`` runs, added in power. The sampled noise is the noise charge on Cs and Cf with the input and bottom-plate switches on. The amplify-phase noise is that of every stage device at feedback factor one half, read on the next stage's capacitors, less the next stage's own switches, whose noise is its own kT/C. The kit's nfet model gives a switch at zero drain-source voltage about 15 % less noise power than 4kT times its on-resistance, so the sampled figure reads under kT/C, and the totals take the larger of the two. The kit's res_high_po resistors make their 4kTR noise in ``.noise`` (ratio to 4kTR 1.000 at each corner).
 
-Run: ``signoff sim signoff/benhold.toml noise --corner typical,slow,fast`` on commit 90ce957. Every figure is an estimate, rms and differential.
+Run: ``signoff sim signoff/benhold.toml noise --corner typical,slow,fast`` on commit 939b57b, with the MDAC and the OTA extracted. Every figure is an estimate, rms and differential. The bench measures the sampling capacitance from the current that the input drives into VCMX at 1 kHz, which includes the plates' extracted coupling to the summing node (about 13 fF a unit).
 
 .. list-table::
    :header-rows: 1
@@ -370,14 +370,18 @@ Run: ``signoff sim signoff/benhold.toml noise --corner typical,slow,fast`` on co
      - typical
      - slow
      - fast
+   * - Sampling capacitance a side, measured at 1 kHz, pF
+     - 1.051
+     - 1.185
+     - 0.926
    * - Sampled kT/C, from .noise, µV
-     - 84.0
-     - 69.4
-     - 98.9
+     - 81.1
+     - 67.4
+     - 94.8
    * - kT/C of the sampling capacitance, µV
-     - 91.0
-     - 75.3
-     - 106.3
+     - 88.8
+     - 73.7
+     - 103.4
    * - Amplify phase, at the residue, µV
      - 394
      - 306
@@ -387,16 +391,16 @@ Run: ``signoff sim signoff/benhold.toml noise --corner typical,slow,fast`` on co
      - 153
      - 261
    * - Total, input-referred, µV
-     - 217
-     - 171
-     - 282
+     - 216
+     - 170
+     - 280
    * - Total, at the residue, µV
-     - 434
-     - 341
-     - 563
+     - 432
+     - 340
+     - 561
    * - SNR against a full-scale sine, dB
-     - 64.2
-     - 66.3
+     - 64.3
+     - 66.4
      - 62.0
 
 The OTA's folding sinks give about half of the amplify-phase noise power and the gain boosters about a sixth, so the total is above the 130 µV of the noise budget in "Benhold stage 1 architecture", section "Budgets". The real-number model adds the total input-referred figure of its corner to every sample it takes, from a fixed seed, when it converts a sine.

@@ -112,10 +112,25 @@ xnsbot nsbot gnsb vcmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=2.9 pd=
 * Output short, on in p1
 xswshort outp gshort outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Comparator inputs and wire loads, estimated
+* Comparator inputs and output wire loads outside the MDAC, estimated
 ccompp outp 0 30f
 ccompn outn 0 30f
 cwoutp outp 0 10f
 cwoutn outn 0 10f
-cwxp xp 0 5f
-cwxn xn 0 5f
+
+* Output wiring of the drawn MDAC, from its extraction: about 43 fF a side, a quarter of it to the
+* Cs plates, which the DAC holds
+cwmoutp outp 0 43f
+cwmoutn outn 0 43f
+
+* Summing-node wiring of the drawn MDAC, from its extraction (make layout prints it)
+* Each unit's plates couple about 12.7 fF beyond the MIM device, and each summing node about 40 fF
+* to the supplies, VCMX and p1e.
+cwfp cfp xp 25.4f
+cwspa cspa xp 12.7f
+cwspb cspb xp 12.7f
+cwfn cfn xn 25.4f
+cwsna csna xn 12.7f
+cwsnb csnb xn 12.7f
+cwxp xp 0 40f
+cwxn xn 0 40f

@@ -192,6 +192,9 @@ Each step below was measured on the deck of one mismatch sample at slow, 0 C (th
    * - Sign-off and every bench on the project's own Magic extraction of the OTA, 239 fingers merged into 68 transistors and 8 shorted dummies dropped (``scripts/layout/extract.py``, run by ``make layout``)
      - 4,164 equations. 100 ns record with the new start: 48.56 G instructions, load included. Whole record side by side: 82.9 and 75.0 CPU-s in two pairs on the deck before the new start, 91.2 CPU-s in a third pair with it.
      - 3,309 equations. 40.35 G instructions (17 % less). Whole record: 61.7, 58.6 and 51.8 CPU-s (22 to 43 % less). Record on the deck before the new start: residue error 0.51243 mV, hold error 0.53939 mV, the common mode within 0.003 mV, every decision the same. ``ota_loop`` at slow read every figure the same within 0.001 dB and 0.001 degree.
+   * - The MDAC drawn and extracted (``scripts/layout/mdac.py``): 174 fingers merged into 140 transistors, 16 dummy units dropped, 832 wiring capacitors, and no estimated wire loads. Measured on the mismatch deck of seed 1 at slow, 0 C, before on commit 26439c2 and after on commit 939b57b, and on the same deck with the MDAC's schematic put back in its netlist
+     - 3,309 equations, 19,761 non-zeroes. 100 ns record: 51.91 G instructions, 17.91 G of them loading the deck. Whole record: 25,297 iterations, 6,331 timepoints; 139.4 s with 106.8 s of device load side by side with the extracted deck on a loaded machine. The schematic MDAC at commit 939b57b: 25,531 iterations, 6,356 timepoints, 141.8 s with 111.0 s of device load, side by side.
+     - 3,309 equations (capacitance alone adds no node), 21,155 non-zeroes. 100 ns record: 46.66 G instructions, 18.34 G of them loading the deck, so the transient costs 28.3 G against 34.0 G. Whole record: 24,710 iterations, 6,177 timepoints; 119.4 and 125.3 s with 85.6 and 92.3 s of device load in the two side-by-side pairs. A conversion is about 12 % cheaper, nearly all of it in device evaluation, which takes about 17 % less time an iteration. No cause was found: the transistors are as many, and the wiring capacitors cost little to load.
 
 The merged netlist sums each finger's junction areas and perimeters onto the net that the finger touches, and gives a merged device ``m`` and ``mult`` equal to its finger count, so the kit's mismatch models draw one value scaled for the whole device. Magic's own merge option keeps the first finger's junction areas for the whole device and writes no ``mult``, so it was not used. Over 80 mismatch samples of ``ota_loop`` at slow on each netlist, the merged one spread the phase margins about 1.3 times as wide (pm_unity sigma 1.01 against 0.77 degree), and the output common-mode sigma was 2.99 against 2.71 mV. No cause was found, and the kit's mismatch terms are the only place where ``mult`` enters.
 

@@ -354,7 +354,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - 58.9 dB
      - model
 
-The OTA layout is clean in KLayout's and Magic's DRC and matches its schematic in Netgen (``signoff run signoff/ota.toml``, SIGNOFF PASS). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units drawn 11.3 µm long (``model_residue``) and the OTA's gate vias left out of the layout (LVS).
+The OTA layout and the MDAC layout, with its three bootstrapped switch cells, are clean in KLayout's and Magic's DRC and match their schematics in Netgen (``signoff run signoff/ota.toml`` and ``signoff run signoff/mdac.toml``, SIGNOFF PASS). The MDAC's own configuration also holds the Cs/Cf sigma of the drawn array and its nominal ratio against the schematic's (page "Block figures", sections "Capacitor array" and "MDAC layout"). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units drawn 11.3 µm long (``model_residue``) and the OTA's gate vias left out of the layout (LVS).
 
 Noise
 -----
@@ -903,8 +903,10 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
      - The stage testbenches start from an operating point that ngspice's Newton iteration reaches without stepping at the three corners and at 77 of the 80 mismatch samples. Samples 14, 24 and 27 at -40 C need dynamic gmin stepping, which completes, and no run falls back to the transient operating point.
    * - ``phase_gen_p1e_load``
      - The ``phase_gen`` bench loads p1e more heavily than the stage does, so its p1e times read 16 to 22 ps late. The model takes its sampling instant from the ``sampling_delay`` bench instead.
-   * - ``mdac_layout``, ``flash_layout``, ``phase_gen_layout``, ``stage_layout``
-     - The macro is drawn block by block. Only the OTA is drawn so far, and the other blocks are simulated from their schematics with estimated wire loads.
+   * - ``input_switch_spread``
+     - The extracted input switch varies 10.2 % over 0.55 to 1.05 V at slow, against the 10 % budget of its block (8.5 % on the schematic). The residue rows judge its effect on the stage.
+   * - ``flash_layout``, ``phase_gen_layout``, ``stage_layout``
+     - The macro is drawn block by block. The OTA and the MDAC are drawn, and the other blocks are simulated from their schematics with estimated wire loads.
 
 Plots
 -----
@@ -934,3 +936,7 @@ The plots are made by ``scripts/datasheet_plots.py``. The residue transfer, the 
 .. figure:: ota_layout.png
 
    Layout of the OTA with its CMFB.
+
+.. figure:: mdac_layout.png
+
+   Layout of the MDAC, P half above the axis.

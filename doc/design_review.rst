@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1 (now built). The plan for the whole-stage layout was read against the project at commit 316f644, and its reviewer's own runs added R5-6 and R5-7, which are built. R5-1 to R5-5 come with the drawn blocks and stand in ``signoff/pending`` until then, except the test of R5-3 that fails on a subcircuit defined twice, which is built. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
+The plan was read against the specification and its limits by reviewers who had no part in it, working concrete cases by hand from the kit's model files. A second reading of the plan added three cases (R2-1 to R2-3). The first build was then read at the schematic level, from its netlists, the waveforms of its sign-off run, its flash bench and its mismatch samples, and the changed plan was read once more. That reading added R3-1 to R3-8. The build that closed the corners was read in turn from its netlists, the waveforms of its clean-clone sign-off run, its extracted OTA and its CPU table, which added R4-1 (now built). The plan for the whole-stage layout was read against the project at commit 316f644, and its reviewer's own runs added R5-6 and R5-7, which are built. R5-1 and R5-3 to R5-5 are built for the MDAC, the first block drawn after the OTA, and stand in ``signoff/pending`` for the blocks not drawn yet. R5-2 comes with the top cell. Two further cases reported there were checked and found wrong, so they have no row: the Cs/Cf mismatch is 0.04 % with the kit's combined models (``caps`` row), and the CMFB sense node and the gates it drives are two nets joined by a resistor. Each row gives the failing case, its severity, the fix and the test or run that covers it. Rows whose test belongs to the corner and mismatch work are listed in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,21 @@ The plan was read against the specification and its limits by reviewers who had 
      - medium
      - Records that start settled, a mismatch record of at most 6 conversions, a shorter ramp, a lighter next-stage load where it reads the same, a shorter comparator record, and the whole run within 14,000 CPU-s.
      - ``.ci/run`` prints its wall time and CPU time. The page on the simulation time gives each change before and after at one corner, and each bench's runs in the clean-clone run of commit 8cf9475, which took 5214 s and 34,548 CPU-s with every row of the specification met. That budget was not met then. With the cheaper stage run of R5-6 the clean-clone run of commit 0e59444 took 1656 s and 11,039 CPU-s, on a machine on which the unchanged block benches also ran about twice as fast.
+   * - R5-1
+     - Listing the stage alone would leave the fixture, the block benches and the mismatch and trim commands without their subcircuits, and the phase-margin rows would fall back to the schematic.
+     - high
+     - Every block stays listed with its own layout key, and the stage is added with its layout, which extracts flat.
+     - ``signoff/benhold.toml`` names the layouts of the OTA, the MDAC and the three switch cells in the MDAC, each with its merged extraction, and the sign-off report of the clean-clone run names the extracted netlist for every stage bench. The flash, the phase generator, the gates, the bias and the top cell are not drawn yet (``signoff/pending``).
+   * - R5-3
+     - The MDAC instantiated the capacitor array and 13 bootstrapped switches of one parametrised subcircuit, so their layouts would reach no stage bench, an MDAC drawn without its switches fails LVS, the decks include parents by path, and the flash's hold switches are a fourth size.
+     - high
+     - The MDAC is drawn whole, with the capacitor units in its own subcircuit; each bootstrapped size is its own subcircuit and cell (``bootstrap_w12``, ``bootstrap_w6``, ``bootstrap_w2``, ``bootstrap_w1``); a parent is included only when sign-off does not supply it.
+     - ``tests/test_decks.py`` fails on a subcircuit defined twice or supplied by sign-off; ``signoff/mdac.toml`` runs LVS on the MDAC (161 devices, 26 ports) and on each switch cell in it; the ramp at typical is unchanged by the split (page "Block figures", section "Switches").
+   * - R5-4
+     - The kit's mismatch models compute the Cs/Cf sigma from device size alone, so the locked sigma row cannot see the layout; what the layout moves is the nominal ratio, and 0.67 fF more on one side (0.13 %) takes up the residue margin at slow.
+     - medium
+     - ``signoff/mdac.toml`` holds a project row on the extracted nominal ratio, read through the MDAC's own switches, within 0.05 % of the schematic's at every corner, and the layout script prints each side's summing-node coupling.
+     - ``signoff/mdac.toml``, row ``nominal_ratio`` at typical, slow and fast (-0.008, -0.006 and -0.009 % on commit 939b57b); ``make layout`` prints the couplings (page "Block figures", section "MDAC layout").
    * - R5-6
      - A stage run spent about 30 of a mismatch sample's 110 CPU-s before its transient: a second netlist expansion for a trim code that the deck already had, and an operating point whose dynamic gmin stepping failed. 8 stage runs of a clean-clone sign-off fell back to the transient operating point, which can leave a latch metastable. The extracted OTA had 231 devices where the schematic has 68.
      - medium

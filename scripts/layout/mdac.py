@@ -50,7 +50,9 @@ INPUT_SWITCHES = {"tfp": "xsfp", "tap": "xsap", "tbp": "xsbp"}
 PORTS = ["inp", "inn", "xp", "xn", "outp", "outn", "vcmx", "vrefp", "vrefn", "p1", "p1b", "p1e", "p2", "p2b",
          "hold", "holdb", "sel1", "sel1b", "sel2", "sel2b", "sel3", "sel3b", "sel4", "sel4b", "vdd", "vss"]
 
-INNER_ORDER = ["tfp", "tap", "tbp", "outp", "inp"]
+# A vss track shields the input from the output and the plates, which the OTA holds while the input
+# moves on
+INNER_ORDER = ["tfp", "tap", "tbp", "outp", "vss", "inp"]
 OUTER_ORDER = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "hold", "holdb", "vrefp", "vrefn",
                "sel1b", "sel2", "sel3b", "sel4"]
 RISERS = ["p1", "p1b", "vdd", "vss", "vcmx", "p1e", "p2", "p2b", "hold", "holdb", "vrefp", "vrefn"]
@@ -364,8 +366,9 @@ def draw_half(cells, w2):
     x_left = min(bank_left, array_left) - 1.5 - RAIL_REACH
 
     # Route the inner channel: plate leads from below, pads and drains from above
-    reach = {"inp": [x_left + 0.3], "outp": [x_edge - 0.3, x_drop]}
+    reach = {"inp": [x_left + 0.3], "outp": [x_edge - 0.3, x_drop], "vss": [x_left + 0.3, riser["vss"]]}
     inner_tracks = channel(half, inner + leads, INNER_ORDER, y_channel, 1, reach)
+    draw.via2(riser["vss"], inner_tracks["vss"])
     for net in ("tfp", "tap", "tbp"):
         half.label(MET3, net, min(x for n, x, _ in inner + leads if n == net), inner_tracks[net])
     half.label(MET3, "inp", x_left + 0.1, inner_tracks["inp"])

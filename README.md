@@ -74,13 +74,13 @@ The decision latches are preset to D = 0 while sampling. A comparator that decid
 
 ## Tools
 
-The project needs ngspice, Icarus Verilog (`iverilog` and `vvp`), Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk, Matplotlib and Pillow (installed from PyPI by `make install`, which the targets below run first, and by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA also its DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Icarus Verilog (`iverilog` and `vvp`), Magic, Netgen and KLayout, the SKY130 PDK under `PDK_ROOT`, Python 3 with NumPy, pytest, gdstk, Matplotlib and Pillow (installed from PyPI by `make install`, which the targets below run first, and by `.ci/run`), and the sign-off command `signoff`, which is installed on the build machines. `signoff run` judges every row of the specification, and for the drawn OTA and MDAC also their DRC, LVS and extracted figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 The stage has no synthesized logic: its gates are hand-written static CMOS in `ip/gates.sp`, simulated as transistors. So it has no OpenROAD flow and no sign-off configuration of kind block. Its behaviour as logic is covered by the transistor benches and by the real-number model in `model/`.
 
 ## Use
 
-On a fresh machine with the tools above, two commands do everything. The main job converts the ramp with the whole stage on transistors (the OTA extracted from its layout) at the typical corner and prints its figures (about 20 minutes on one core):
+On a fresh machine with the tools above, two commands do everything. The main job converts the ramp with the whole stage on transistors (the OTA and the MDAC extracted from their layouts) at the typical corner and prints its figures (about 20 minutes on one core):
 
     make ramp
 
@@ -101,7 +101,7 @@ One bench at one corner, while you work:
 
     make bench BENCH=ota_loop CORNER=slow
 
-The OTA layout alone, written to `build/gds/ota.gds` (never committed), and its Magic extraction with the parallel fingers merged, `build/extraction/ota.spice`, on which sign-off and every bench simulate the OTA (`scripts/ota_layout.py --picture doc/ota_layout.png` draws the picture):
+The layouts of the drawn cells alone, written to `build/gds/` (never committed): the OTA, the three bootstrapped switch sizes of the MDAC (and the flash's, drawn but not yet used), and the MDAC with its capacitor array and every switch around it. Each is extracted by Magic with the parallel fingers merged and the dummy units dropped into `build/extraction/`, on which sign-off and every bench simulate it. The MDAC's script prints each side's summing-node coupling to its plates and outputs (`scripts/ota_layout.py --picture doc/ota_layout.png` and `scripts/layout/mdac.py --picture doc/mdac_layout.png` draw the pictures):
 
     make layout
 
@@ -130,13 +130,13 @@ Each process at its recorded code at the supply and temperature ends, and each b
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: bootstrap_switch, cap_array, mdac, ota, bias, comparator, flash, phase_gen, gates, stage |
+| `ip/` | one SPICE subcircuit a block: the bootstrapped switches (one a size), mdac, ota, bias, comparator, flash, phase_gen, gates, stage |
 | `benches/` | ngspice testbenches, with generated stimuli in `benches/stimuli/`, and the corners run outside sign-off |
 | `benhold/` | measurement code, trim search, mismatch command, model bench and model spectra |
 | `model/` | the real-number SystemVerilog model of the stage, one module a file, and its testbench |
-| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the OTA layout script, the merged extraction of drawn cells (`scripts/layout/extract.py`), the datasheet plots |
+| `scripts/` | gm/ID and delay table generators, stimulus and trim-code generators, the layout scripts (the OTA's, and under `scripts/layout/` the switch cells', the MDAC's and the merged extraction of drawn cells), the datasheet plots |
 | `tables/` | generated gm/ID and delay tables |
 | `trim/` | recorded trim codes and the generated deck include |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `signoff/` | sign-off configurations (the stage, the OTA and the MDAC), the copies of the locked limits, the pending list |
 | `doc/` | the datasheet, design review, block figures, trim windows, corner tables, CPU times, the layout picture, the generated datasheet plots and design failure notes |
 | `tests/` | pytest tests of the measurement, trim, model and plot code, and the planted faults in `tests/faults/` |

@@ -118,10 +118,10 @@ ccompn outn 0 30f
 cwoutp outp 0 10f
 cwoutn outn 0 10f
 
-* Output wiring of the drawn MDAC, from its extraction: about 43 fF a side, a quarter of it to the
+* Output wiring of the drawn MDAC, from its extraction: about 45 fF a side, a third of it to the
 * Cs plates, which the DAC holds
-cwmoutp outp 0 43f
-cwmoutn outn 0 43f
+cwmoutp outp 0 45f
+cwmoutn outn 0 45f
 
 * Summing-node wiring of the drawn MDAC, from its extraction (make layout prints it)
 * Each unit's plates couple about 12.7 fF beyond the MIM device, and each summing node about 40 fF

@@ -84,13 +84,23 @@ xcnsna nsntopa nsbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcnsnb nsntopb nsbot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xnsbot nsbot gnsb vcmx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=2.9 pd=21 ps=21 nf=2
 
-* Comparator inputs and wire loads, estimated
+* Comparator inputs and output wire loads outside the MDAC, estimated
 ccompp outp 0 30f
 ccompn outn 0 30f
 cwoutp outp 0 10f
 cwoutn outn 0 10f
-cwxp xp 0 5f
-cwxn xn 0 5f
+
+* Wiring of the drawn MDAC, from its extraction, as in the amplify network of the loop bench
+cwfp cfp xp 25.4f
+cwspa cspa xp 12.7f
+cwspb cspb xp 12.7f
+cwfn cfn xn 25.4f
+cwsna csna xn 12.7f
+cwsnb csnb xn 12.7f
+cwxp xp 0 40f
+cwxn xn 0 40f
+cwmoutp outp 0 45f
+cwmoutn outn 0 45f
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(outp) v(outn)

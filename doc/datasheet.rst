@@ -148,13 +148,13 @@ The trim code is chosen once for each process at 27 C and 1.8 V, as the centre o
      - 2 to 5
      - 2 to 4
      - 2 to 6
-     - 2 to 6
+     - 2 to 5
      - 2 to 5
    * - TRIM code
      - 3
      - 3
      - 4
-     - 4
+     - 3
      - 3
 
 Each of the 40 mismatch dice of ss was searched the same way, and every one trimmed at code 3.

@@ -10,7 +10,7 @@ The other stage benches start with the common-mode loop settled (``benches/settl
 Windows and codes
 -----------------
 
-Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 -j 5`` (the command of ``make trim-processes``) on 2026-12-21, with the OTA extracted from its layout after its tail was raised to 15:1 and its folding sinks to 16 fingers (see the note on the trim window at the hot, low-supply end). It took 27.4 minutes of wall time and 101 CPU-minutes, sharing the machine with the first part of the mismatch-die search. Every window was searched again with that OTA; the ones of the earlier OTA (tail 280 uA) were tt 2 to 5, ss 2 to 4, ff 2 to 6, sf 2 to 5 and fs 2 to 4, with the same codes except sf (3).
+Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 -j 5`` (the command of ``make trim-processes``) on 2026-12-22, on commit fcc62ea, with the MDAC and the OTA extracted from their layouts. It took 9.3 minutes of wall time on the otherwise idle 8-core machine. The search was run again because the hold's parasitics moved with the drawn MDAC. On the schematic MDAC the windows were tt 2 to 5, ss 2 to 4, ff 2 to 6, sf 2 to 6 and fs 2 to 5, so only sf changed its code (3 in place of 4), having lost code 6 to the residue error. Before the input was shielded from the output in the layout, the same search put ff at 4 to 6 (code 5), because code 3 failed on the hold's settling (see the note on the input coupled to the held output).
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 
      - 4
      - kept
    * - sf
-     - 2 to 6
-     - 4
+     - 2 to 5
+     - 3
      - kept
    * - fs
      - 2 to 5
@@ -42,7 +42,7 @@ Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 
 
 Every window holds at least three codes, lies inside the range, and leaves a passing code on each side of the chosen one (``make windows``).
 
-Each cell below gives the hold error (here, with no mismatch, within 0.1 mV of its settling from code 2 on, and within 0.5 mV at codes 0 and 1), the residue error and the largest distances of the output common mode from VCM at the strobe and at the residue instant, in mV. Every code decided right at the four decision points. The hold's settling sets the short end of every window (its settling at code 1 is 2.05 to 4.10 mV; code 1 at ss and fs also fails on the common mode at the strobe), and the residue the long end. The residue error grows steadily with the code at every process.
+Each cell below gives the hold error, the residue error and the largest distances of the output common mode from VCM at the strobe and at the residue instant, in mV. Every code decided right at the four decision points. The hold's settling sets the short end of every window (its settling at code 1 is 2.36 to 4.43 mV; code 1 at ss and fs also fails on the common mode at the strobe), and the residue the long end. The residue error grows steadily with the code at every process. At ff the input step of the record, 20 ns after sampling, falls 1 ns before the strobe of code 3, which holds 1.52 mV against 0.17 and 0.22 mV at codes 2 and 4, and code 0 passes with 1.96 mV of settling, apart from the window.
 
 .. list-table::
    :header-rows: 1
@@ -54,53 +54,53 @@ Each cell below gives the hold error (here, with no mismatch, within 0.1 mV of i
      - sf
      - fs
    * - 0
-     - 5.48 / 0.214 / 5.8 / 3.3, fail
-     - 7.97 / 0.195 / 9.5 / 3.2, fail
-     - 3.06 / 0.247 / 7.4 / 3.6, fail
-     - 5.04 / 0.214 / 7.7 / 3.4, fail
-     - 5.42 / 0.218 / 10.9 / 3.2, fail
+     - 5.29 / 0.222 / 11.6 / 2.9, fail
+     - 8.12 / 0.200 / 11.2 / 2.8, fail
+     - 2.40 / 0.260 / 13.5 / 3.1
+     - 5.11 / 0.221 / 13.7 / 3.0, fail
+     - 4.94 / 0.228 / 9.9 / 1.6, fail
    * - 1
-     - 2.73 / 0.214 / 11.7 / 3.3, fail
-     - 4.07 / 0.204 / 15.8 / 3.1, fail
-     - 2.17 / 0.248 / 9.8 / 3.7, fail
-     - 2.08 / 0.214 / 9.3 / 3.5, fail
-     - 4.21 / 0.223 / 18.5 / 2.1, fail
+     - 3.13 / 0.222 / 11.0 / 2.9, fail
+     - 4.52 / 0.211 / 15.4 / 2.7, fail
+     - 2.62 / 0.259 / 8.8 / 3.2, fail
+     - 2.46 / 0.221 / 8.4 / 3.1, fail
+     - 4.63 / 0.232 / 18.5 / 2.0, fail
    * - 2
-     - 0.41 / 0.217 / 7.1 / 3.4
-     - 1.16 / 0.230 / 8.5 / 3.0
-     - 0.20 / 0.247 / 7.1 / 3.8
-     - 0.28 / 0.215 / 6.3 / 3.6
-     - 0.95 / 0.237 / 9.1 / 3.1
+     - 0.55 / 0.227 / 9.6 / 2.0
+     - 1.45 / 0.244 / 9.7 / 2.7
+     - 0.17 / 0.258 / 7.7 / 3.3
+     - 0.36 / 0.222 / 6.8 / 3.2
+     - 1.16 / 0.250 / 12.3 / 1.7
    * - 3
-     - 0.20 / 0.231 / 6.5 / 2.5
-     - 0.41 / 0.309 / 4.2 / 3.2
-     - 0.19 / 0.248 / 5.1 / 3.9
-     - 0.17 / 0.219 / 4.6 / 3.8
-     - 0.31 / 0.285 / 6.4 / 2.3
+     - 0.37 / 0.245 / 7.0 / 2.1
+     - 0.46 / 0.340 / 5.0 / 2.8
+     - 1.52 / 0.261 / 5.7 / 3.5
+     - 0.40 / 0.229 / 4.9 / 3.4
+     - 0.59 / 0.309 / 5.6 / 2.8
    * - 4
-     - 0.19 / 0.279 / 3.7 / 3.8
-     - 0.21 / 0.543 / 3.0 / 3.5
-     - 0.20 / 0.270 / 4.2 / 4.2
-     - 0.17 / 0.241 / 3.9 / 4.0
-     - 0.22 / 0.408 / 3.1 / 3.7
+     - 0.23 / 0.307 / 4.0 / 3.4
+     - 0.29 / 0.625 / 3.3 / 3.1
+     - 0.22 / 0.288 / 4.6 / 3.8
+     - 0.21 / 0.259 / 4.1 / 3.6
+     - 0.27 / 0.458 / 6.1 / 2.2
    * - 5
-     - 0.18 / 0.433 / 5.8 / 3.2
-     - 0.18 / 1.273 / 2.7 / 3.7, fail
-     - 0.20 / 0.262 / 3.6 / 4.7
-     - 0.17 / 0.317 / 3.4 / 4.4
-     - 0.20 / 0.792 / 2.9 / 4.2
+     - 0.21 / 0.520 / 3.4 / 3.8
+     - 0.21 / 1.505 / 2.8 / 3.0, fail
+     - 0.23 / 0.290 / 3.9 / 4.2
+     - 0.19 / 0.374 / 3.5 / 3.9
+     - 0.24 / 0.947 / 5.6 / 2.5
    * - 6
-     - 0.19 / 1.416 / 2.7 / 4.0, fail
-     - 0.18 / 3.786 / 2.5 / 2.6, fail
-     - 0.21 / 0.527 / 2.9 / 4.9
-     - 0.17 / 0.903 / 2.9 / 4.4
-     - 0.20 / 2.675 / 5.2 / 2.7, fail
+     - 0.20 / 1.758 / 5.7 / 2.8, fail
+     - 0.18 / 4.419 / 2.5 / 3.4, fail
+     - 0.20 / 0.714 / 3.2 / 4.1
+     - 0.18 / 1.156 / 3.0 / 3.7, fail
+     - 0.21 / 3.184 / 5.6 / 3.8, fail
    * - 7
-     - 0.18 / 4.957 / 5.1 / 4.7, fail
-     - 0.18 / 9.673 / 2.3 / 6.5, fail
-     - 0.21 / 2.820 / 2.3 / 3.1, fail
-     - 0.18 / 3.616 / 2.3 / 3.0, fail
-     - 0.20 / 7.280 / 4.8 / 7.2, fail
+     - 0.20 / 5.776 / 5.3 / 5.3, fail
+     - 0.18 / 10.943 / 2.5 / 6.8, fail
+     - 0.21 / 3.366 / 2.5 / 3.7, fail
+     - 0.18 / 4.361 / 2.5 / 3.5, fail
+     - 0.20 / 8.159 / 2.6 / 7.3, fail
 
 With the earlier OTA (tail 280 uA), at typical the held output's SFDR over the full-scale sine was 81.3 dB at code 2, 93.3 dB at code 3 and 97.4 dB at code 4 (the sine deck of ``signoff/benhold.toml`` run at each code outside CI, with the trim code set in a copy of its deck; not run again with the present OTA), so the 2 mV settling limit is not what the SFDR row needs; it places the short end of the window inside the range.
 

@@ -33,6 +33,17 @@ LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72,
 
 GRID = 0.005
 
+# Pictures are rendered with KLayout's Python module ($PYTHON_EXE)
+PICTURE = """
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))
+"""
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -45,11 +56,11 @@ def frange(start, stop, step):
     return [first + index * step for index in range(max(count, 0))]
 
 
-def generate(requests, log=print):
+def generate(requests, log=print, folder=DEVICE_DIR):
     """Draw each device variant with Magic's kit procedures; requests maps name -> (device, params)."""
-    os.makedirs(DEVICE_DIR, exist_ok=True)
+    os.makedirs(folder, exist_ok=True)
     missing = {name: value for name, value in requests.items()
-               if not os.path.exists(os.path.join(DEVICE_DIR, name + ".gds"))}
+               if not os.path.exists(os.path.join(folder, name + ".gds"))}
     if missing:
         script = ["proc make {name device params} {",
                   "  load $name",
@@ -62,24 +73,30 @@ def generate(requests, log=print):
             flat = " ".join(f"{key} {value}" for key, value in params.items())
             script.append(f"make {name} {device} {{{flat}}}")
         script.append("quit -noprompt")
-        tcl = os.path.join(DEVICE_DIR, f"generate_{os.getpid()}.tcl")
+        tcl = os.path.join(folder, f"generate_{os.getpid()}.tcl")
         with open(tcl, "w") as handle:
             handle.write("\n".join(script) + "\n")
         log(f"drawing {len(missing)} device variants in Magic")
         rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
         with open(tcl[:-4] + ".log", "w") as handle:
             subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, os.path.basename(tcl)],
-                           cwd=DEVICE_DIR, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                           cwd=folder, stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                            check=True, timeout=600)
     cells = {}
     for name in requests:
-        path = os.path.join(DEVICE_DIR, name + ".gds")
+        path = os.path.join(folder, name + ".gds")
         if not os.path.exists(path):
             raise RuntimeError(f"Magic did not write {path}")
         cell = gdstk.read_gds(path).top_level()[0]
         cell.name = name
         cells[name] = cell
     return cells
+
+
+def picture(gds, png, width, height):
+    """Write a PNG of a layout."""
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, "-c", PICTURE, gds, png, str(width), str(height)], check=True)
 
 
 def boxes(cell, layer):
@@ -134,3 +151,26 @@ class Drawing:
         self.square(VIA4, x, y, 0.4)
         self.square(MET4, x, y, 0.6)
         self.square(MET5, x, y, 0.72)
+
+    def ring(self, x0, y0, x1, y1, kind, well=True):
+        """Tap ring on the centre line x0..x1, y0..y1, with li and licons, like the kit's guard rings."""
+        half = 0.085
+        for layer in (TAP, LI):
+            self.rect(layer, x0 - half, y1 - half, x1 + half, y1 + half)
+            self.rect(layer, x0 - half, y0 - half, x1 + half, y0 + half)
+            self.rect(layer, x0 - half, y0 - half, x0 + half, y1 + half)
+            self.rect(layer, x1 - half, y0 - half, x1 + half, y1 + half)
+        implant = NSDM if kind == "n" else PSDM
+        half_implant = 0.21
+        self.rect(implant, x0 - half_implant, y1 - half_implant, x1 + half_implant, y1 + half_implant)
+        self.rect(implant, x0 - half_implant, y0 - half_implant, x1 + half_implant, y0 + half_implant)
+        self.rect(implant, x0 - half_implant, y0 - half_implant, x0 + half_implant, y1 + half_implant)
+        self.rect(implant, x1 - half_implant, y0 - half_implant, x1 + half_implant, y1 + half_implant)
+        for x in frange(x0 + 0.3, x1 - 0.3, 0.34):
+            self.square(LICON, x, y0, half)
+            self.square(LICON, x, y1, half)
+        for y in frange(y0 + 0.3, y1 - 0.3, 0.34):
+            self.square(LICON, x0, y, half)
+            self.square(LICON, x1, y, half)
+        if kind == "n" and well:
+            self.rect(NWELL, x0 - 0.265, y0 - 0.265, x1 + 0.265, y1 + 0.265)

@@ -57,16 +57,6 @@ OUTER_ORDER = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "hold", "holdb", "vrefp",
                "sel1b", "sel2", "sel3b", "sel4"]
 RISERS = ["p1", "p1b", "vdd", "vss", "vcmx", "p1e", "p2", "p2b", "hold", "holdb", "vrefp", "vrefn"]
 
-# doc/mdac_layout.png is rendered with KLayout's Python module ($PYTHON_EXE)
-PICTURE = """
-import sys
-import klayout.lay as lay
-view = lay.LayoutView()
-view.load_layout(sys.argv[1], True)
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], 800, 760)
-"""
 
 
 def log(message):
@@ -590,8 +580,7 @@ def main():
 
     # Render the picture
     if options.picture:
-        python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, "-c", PICTURE, OUTPUT, options.picture], check=True)
+        kit.picture(OUTPUT, options.picture, 800, 760)
         log(f"wrote {options.picture}")
 
 

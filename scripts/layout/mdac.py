@@ -44,9 +44,6 @@ MIRROR = {"inp": "inn", "xp": "xn", "outp": "outn", "tfp": "tfn", "tap": "tan", 
           "sel1b": "sel2b", "sel2": "sel1", "sel3b": "sel4b", "sel4": "sel3",
           "xsfp_top": "xsfn_top", "xsfp_bottom": "xsfn_bottom", "xsap_top": "xsan_top",
           "xsap_bottom": "xsan_bottom", "xsbp_top": "xsbn_top", "xsbp_bottom": "xsbn_bottom"}
-
-# Input switches by plate, named as in the schematic
-INPUT_SWITCHES = {"tfp": "xsfp", "tap": "xsap", "tbp": "xsbp"}
 PORTS = ["inp", "inn", "xp", "xn", "outp", "outn", "vcmx", "vrefp", "vrefn", "p1", "p1b", "p1e", "p2", "p2b",
          "hold", "holdb", "sel1", "sel1b", "sel2", "sel2b", "sel3", "sel3b", "sel4", "sel4b", "vdd", "vss"]
 
@@ -57,6 +54,8 @@ OUTER_ORDER = ["vss", "vdd", "p1", "p1b", "p2", "p2b", "hold", "holdb", "vrefp",
                "sel1b", "sel2", "sel3b", "sel4"]
 RISERS = ["p1", "p1b", "vdd", "vss", "vcmx", "p1e", "p2", "p2b", "hold", "holdb", "vrefp", "vrefn"]
 
+# Input switches by plate, named as in the schematic
+INPUT_SWITCHES = {"tfp": "xsfp", "tap": "xsap", "tbp": "xsbp"}
 
 
 def log(message):

@@ -593,14 +593,14 @@ The stage draws 1.85 mW at typical while it converts the sine, from the supply, 
 Corners outside sign-off
 ------------------------
 
-Sign-off runs the three corners above. Two more sets of corners are run as make targets: each block's shortest bench at the crossed corners (``make crossed``) and each process at its trim code at the supply and temperature ends (``make ends``). The stage record meets every limit at every crossing and every end. The OTA's gain at the swing edge and its least VDS margin fall short at the hot, low-supply end and at some crossings, as the two sections below show. Every figure in them comes from the schematic with the OTA extracted, and the page "Corners outside sign-off" holds the same tables.
+Sign-off runs the three corners above. Two more sets of corners are run as make targets: each block's shortest bench at the crossed corners (``make crossed``) and each process at its trim code at the supply and temperature ends (``make ends``). The stage record met every limit at every crossing, in a run made before the MDAC was drawn, which has not been repeated with the drawn MDAC. At the ends, with the MDAC and the OTA extracted, it meets every limit but the common mode of the first conversion after the bench's start in three records. The OTA's gain at the swing edge and its least VDS margin fall short at the hot, low-supply end and at some crossings, as the two sections below show. The page "Corners outside sign-off" holds the same tables.
 
 Crossed corners
 ---------------
 
 Each block's shortest bench runs once at the crossings that the operating ranges allow: the slow process at the high supply and cold, the fast process at the low supply and hot, the skewed processes at both ends, and the slow and fast processes with their passives at the opposite corner. The stage itself runs its 9-conversion record (the ``mismatch`` bench without mismatch) at the code of its process. The capacitor bench is left out, because its deck has no supply and the Cs/Cf ratio does not depend on the capacitor corner.
 
-Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start, so a new ``make crossed`` judges that record.
+Runs: ``make crossed JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml switches phase_gen comparator flash ota_loop mismatch --samples 0 -j 3`` at the eight crossings), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start, so a new ``make crossed`` judges that record. The MDAC was then simulated from its schematic, and the crossings have not been run with the drawn MDAC.
 
 .. list-table::
    :header-rows: 1
@@ -834,7 +834,7 @@ Supply and temperature ends
 
 The trim code chosen at 27 C and 1.8 V must hold at the ends of the supply and temperature range. Each process runs the trim record at its recorded code at 1.62 and 1.98 V, each at -40 and 85 C, judged as the trim search judges a code (hold error at most 15 mV and settled to 2 mV, residue error at most 1.0 mV, common mode within 15 mV of VCM at the strobe and 10 mV at the residue instant, the four decisions right). The OTA loop bench runs at the same ends and at 27 C, 1.8 V.
 
-Runs: ``make ends JOBS=3`` on 2026-12-21 (``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 3``, then ``ota_loop`` at the five processes alone), with the OTA of a 15:1 tail and sinks of 16 fingers and the process codes of ``doc/trim.rst``, while the mismatch-die search ran on the same machine. The mismatch bench then converted the 9-conversion trim record from the bare operating point. It now converts the 6-conversion mismatch record from a settled start (full scale and the four decision points), so a new ``make ends`` judges that record.
+Runs: ``signoff sim benches/corners.toml mismatch ota_loop --corner tt27,ss27,ff27,sf27,fs27 --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 -j 2``, then ``ota_loop`` at the five processes alone (the commands of ``make ends``), on 2026-12-23 on commit e5fe7ae, with the MDAC and the OTA extracted and the process codes searched on the drawn MDAC, while the mismatch-die search ran on the same machine. The mismatch bench converts its 6-conversion record from the settled start (``benches/stage_start.inc``), one warm-up conversion at +0.49 V and then full scale and the four decision points.
 
 Each cell gives the hold error, the residue error and the common mode at the strobe in mV, the decisions, the OTA crossover at beta 1/2 and the OTA gain at the edge of the swing.
 
@@ -847,41 +847,41 @@ Each cell gives the hold error, the residue error and the common mode at the str
      - 1.98 V, -40 C
      - 1.98 V, 85 C
    * - tt, 3
-     - 0.22 / 0.23 / 2.8, right, 114 MHz, 72.3 dB
-     - 0.52 / 0.35 / 5.4, right, 82 MHz, 61.1 dB
-     - 0.14 / 0.20 / 3.8, right, 112 MHz, 79.7 dB
-     - 0.22 / 0.26 / 8.1, right, 82 MHz, 72.3 dB
+     - 0.21 / 0.24 / 2.7, right, 106 MHz, 72.3 dB
+     - 0.58 / 0.39 / 5.6, right, 77 MHz, 61.1 dB
+     - 0.62 / 0.21 / 3.1, right, 105 MHz, 79.7 dB
+     - 0.76 / 0.27 / 5.7, right, 77 MHz, 72.3 dB
    * - ss, 3
-     - 0.40 / 0.44 / 2.2, right, 113 MHz, 71.8 dB
-     - 1.03 / 0.83 / 6.7, right, 82 MHz, 60.1 dB
-     - 0.14 / 0.19 / 3.1, right, 110 MHz, 79.7 dB
-     - 0.48 / 0.38 / 7.3, right, 82 MHz, 71.2 dB
+     - 0.49 / 0.49 / 2.9, right, 106 MHz, 71.8 dB
+     - 1.16 / 0.93 / 6.8, right, 77 MHz, 60.1 dB
+     - 0.20 / 0.20 / 2.7, right, 103 MHz, 79.7 dB
+     - 0.63 / 0.42 / 11.1, right, fail, 77 MHz, 71.2 dB
    * - ff, 4
-     - 0.22 / 0.25 / 2.5, right, 113 MHz, 72.4 dB
-     - 0.40 / 0.32 / 4.4, right, 80 MHz, 61.9 dB
-     - 0.15 / 0.23 / 3.7, right, 114 MHz, 79.0 dB
-     - 0.23 / 0.28 / 7.8, right, 82 MHz, 72.3 dB
-   * - sf, 4
-     - 0.21 / 0.24 / 2.2, right, 114 MHz, 73.6 dB
-     - 0.33 / 0.36 / 4.8, right, 84 MHz, 63.0 dB
-     - 0.14 / 0.20 / 3.2, right, 115 MHz, 79.8 dB
-     - 0.16 / 0.26 / 7.3, right, 86 MHz, 73.1 dB
+     - 0.30 / 0.27 / 15.6, right, fail, 105 MHz, 72.4 dB
+     - 0.41 / 0.36 / 14.0, right, fail, 76 MHz, 61.9 dB
+     - 0.18 / 0.24 / 3.5, right, 107 MHz, 79.0 dB
+     - 0.20 / 0.29 / 5.1, right, 77 MHz, 72.3 dB
+   * - sf, 3
+     - 0.21 / 0.23 / 2.6, right, 106 MHz, 73.6 dB
+     - 0.42 / 0.29 / 4.8, right, 79 MHz, 63.0 dB
+     - 0.67 / 0.21 / 2.9, right, 107 MHz, 79.8 dB
+     - 0.76 / 0.24 / 4.9, right, 80 MHz, 73.1 dB
    * - fs, 3
-     - 0.23 / 0.27 / 3.3, right, 110 MHz, 70.1 dB
-     - 0.91 / 0.63 / 5.6, right, 73 MHz, 58.1 dB
-     - 0.16 / 0.21 / 3.5, right, 107 MHz, 79.1 dB
-     - 0.54 / 0.37 / 8.5, right, 72 MHz, 68.9 dB
+     - 0.23 / 0.30 / 2.7, right, 103 MHz, 70.1 dB
+     - 1.09 / 0.70 / 7.5, right, 69 MHz, 58.1 dB
+     - 0.57 / 0.22 / 3.2, right, 100 MHz, 79.1 dB
+     - 1.23 / 0.40 / 7.6, right, 68 MHz, 68.9 dB
 
-At 27 C and 1.8 V the crossover at beta 1/2 is 92, 91, 93, 95 and 87 MHz at tt, ss, ff, sf and fs, against 60 MHz, and the gain at the swing edge 74.7, 74.5, 74.2, 75.2 and 73.4 dB.
+At 27 C and 1.8 V the crossover at beta 1/2 is 86, 86, 87, 88 and 82 MHz at tt, ss, ff, sf and fs, against 60 MHz, and the gain at the swing edge 74.7, 74.5, 74.2, 75.2 and 73.4 dB.
 
-Every process keeps its code at every end: the stage record passes everywhere, with at most 0.83 mV of residue error (ss, 1.62 V, 85 C, where the OTA of a 13:1 tail read 1.17 mV and left no code, see the note on the trim window at the hot, low-supply end).
+Every process holds the hold, the residue and the decisions at every end, with at most 0.93 mV of residue error (ss, 1.62 V, 85 C). Three records miss on the common mode of their first conversion after the warm-up: ss at 1.98 V, 85 C (15.1 mV off VCM at the residue instant), and ff at 1.62 V, -40 C (15.6 mV at the strobe, 16.1 mV at the residue instant) and at 1.62 V, 85 C (15.6 mV at the residue instant). The start sets the CMFB sense node to its settled value at the process's sign-off corner, so at another supply the warm-up conversion starts up to 287 mV off VCM, and with the MDAC drawn one conversion no longer brings it back: every later conversion of these records lies within 5 mV. The same record with the MDAC's schematic at ff, 1.62 V, -40 C started 116 mV off and passed with 5.5 mV. These stand in ``signoff/pending`` (``ends_start_common_mode``).
 
 What fails at the ends:
 
 - The OTA gain at the edge of the swing falls below 70 dB at 1.62 V, 85 C at every process: 61.1 dB (tt), 60.1 dB (ss), 61.9 dB (ff), 63.0 dB (sf) and 58.1 dB (fs), and at fs, 1.98 V, 85 C (68.9 dB). The three attempts at it are in the note on the OTA gain at the hot, low-supply end; none reached 70 dB.
 - The least OTA VDS margin is 86.6 mV at ff and 79.5 mV at fs at 1.62 V, 85 C, and 60.8 mV at fs, 1.98 V, 85 C, against the 100 mV that the project row holds at the sign-off corners.
 
-The crossover meets 60 MHz at every end (72 MHz at least, fs at 85 C). These cases stand in ``signoff/pending``.
+The crossover meets 60 MHz at every end (68 MHz at least, fs at 1.98 V, 85 C). These cases stand in ``signoff/pending``.
 
 Open items
 ----------

@@ -6,7 +6,7 @@ Each ngspice run is one single-threaded process. ``.ci/run`` prints its wall tim
 The clean-clone run
 -------------------
 
-``bash .ci/run`` in a clean clone of commit 0e59444 with an empty HOME, on 2026-12-22, on the 8-core build machine with nothing else running, took 1656 s of wall time (27.6 minutes) and 11,039 s of CPU, inside the 30 minutes and 14,000 CPU-s that the specification aims at. Both configurations ended SIGNOFF PASS: the stage's specification rows in 1291 s and its three planted faults in 330 s, then the OTA's own configuration. The table gives each bench's runs in that sign-off (``scripts/run_times.py``), beside the mean of the clean-clone run of commit 8cf9475, which took 5214 s of wall time and 34,548 CPU-s.
+``bash .ci/run`` in a clean clone of commit 9a310b0 with an empty HOME, on 2026-12-23, on the 8-core build machine with nothing else running, took 1627 s of wall time (27.1 minutes) and 10,660 s of CPU, inside the 30 minutes and 14,000 CPU-s that the specification aims at. All three configurations ended SIGNOFF PASS: the stage's specification rows in 1214 s and its three planted faults in 347 s, then the MDAC's and the OTA's own configurations (under a minute each). The MDAC and the OTA are extracted in every bench. The table gives each bench's runs in that sign-off (``scripts/run_times.py``), beside the mean of the clean-clone run of commit 0e59444, in which the MDAC was simulated from its schematic and which took 1656 s of wall time and 11,039 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -18,158 +18,156 @@ The clean-clone run
      - Total, s
    * - faults/cs_unit_length_typo
      - 1
-     - 600
      - 329
-     - 329
+     - 346
+     - 346
    * - faults/flash_lower_taps_copied
      - 1
-     - 195
      - 119
-     - 119
+     - 120
+     - 120
    * - faults/p2e_driver_from_late_phase
      - 1
-     - 110
      - 74
-     - 74
+     - 67
+     - 67
    * - spec/caps/typical
      - 30
      - 0
-     - 0
-     - 6
+     - 1
+     - 41
    * - spec/comparator/fast
      - 30
-     - 26
      - 14
-     - 414
+     - 12
+     - 366
    * - spec/comparator/slow
      - 30
-     - 31
      - 16
-     - 475
+     - 14
+     - 433
    * - spec/comparator/typical
      - 30
-     - 33
      - 15
-     - 454
+     - 14
+     - 433
    * - spec/flash/fast
      - 1
-     - 124
      - 65
-     - 65
+     - 57
+     - 57
    * - spec/flash/slow
      - 1
-     - 133
      - 65
-     - 65
+     - 59
+     - 59
    * - spec/flash/typical
      - 1
-     - 118
      - 64
-     - 64
+     - 56
+     - 56
    * - spec/mismatch/slow
      - 40
-     - 189
      - 61
-     - 2442
+     - 50
+     - 2002
    * - spec/mismatch/slow_temp_0
      - 40
-     - 179
      - 61
-     - 2430
+     - 55
+     - 2188
    * - spec/model/fast
      - 1
-     - 376
      - 194
-     - 194
+     - 183
+     - 183
    * - spec/model/slow
      - 1
-     - 440
      - 204
-     - 204
+     - 200
+     - 200
    * - spec/model/typical
      - 1
-     - 422
      - 203
-     - 203
+     - 201
+     - 201
    * - spec/ota_loop/fast
      - 1
-     - 30
+     - 4
      - 4
      - 4
    * - spec/ota_loop/slow
      - 21
-     - 41
      - 7
-     - 144
+     - 6
+     - 121
    * - spec/ota_loop/typical
      - 1
-     - 19
      - 4
-     - 4
+     - 3
+     - 3
    * - spec/phase_gen/fast
      - 1
-     - 68
      - 36
-     - 36
+     - 29
+     - 29
    * - spec/phase_gen/slow
      - 1
-     - 73
      - 38
-     - 38
+     - 32
+     - 32
    * - spec/phase_gen/typical
      - 1
-     - 75
      - 39
-     - 39
+     - 32
+     - 32
    * - spec/ramp/fast
      - 1
-     - 1229
      - 288
-     - 288
+     - 339
+     - 339
    * - spec/ramp/slow
      - 1
-     - 1419
      - 349
-     - 349
+     - 371
+     - 371
    * - spec/ramp/typical
      - 1
-     - 1376
      - 330
-     - 330
+     - 355
+     - 355
    * - spec/sine/fast
      - 1
-     - 2015
      - 459
-     - 459
+     - 507
+     - 507
    * - spec/sine/slow
      - 1
-     - 2164
      - 571
-     - 571
+     - 564
+     - 564
    * - spec/sine/typical
      - 1
-     - 2059
      - 512
-     - 512
+     - 551
+     - 551
    * - spec/startup/fast
      - 1
-     - 620
      - 126
-     - 126
+     - 147
+     - 147
    * - spec/startup/slow
      - 1
-     - 668
      - 128
-     - 128
+     - 162
+     - 162
    * - spec/startup/typical
      - 1
-     - 652
      - 132
-     - 132
+     - 128
+     - 128
 
-Part of the difference is the machine, not the change. The comparator, flash and phase generator benches, which no step of this page touches, ran 1.9 to 2.2 times faster than in the run of commit 8cf9475 (a comparator sample 15 s against 33 s at typical), so that run's machine was slower or busier than this one. The stage benches gained 3.2 to 4.2 times (the ramp at typical 330 s against 1376 s, a mismatch sample 61 s against 179 to 189 s), which leaves a factor of about 1.5 to 2 for the steps below. On a machine like that of the earlier run the whole would likely miss the 30 minutes again, and that was not tried.
-
-A second clean-clone run, of commit 4f78320 (the same circuits and benches, one shared delay search in the measurement code and the documents), took 1347 s of wall time and 8,604 CPU-s and printed exactly the same figures, so the wall time of one run varies by about a fifth on this machine. No stage run fell back to the transient operating point, and sign-off notes none. Three mismatch samples at -40 C (14, 24 and 27) needed dynamic gmin stepping, which completed, and stand in ``signoff/pending`` (``stage_operating_point``). The sign-off starts the benches in the order of the locked rows, longest first, so the three sines now start with the ramp rather than after the 80 mismatch samples.
+The mismatch samples ran 10 to 18 % faster with the MDAC drawn, and the ramps, sines and start-ups from 3 % faster to 27 % slower, while the comparator, flash and phase generator benches, which the MDAC does not reach, ran 7 to 19 % faster. Eight runs share the machine throughout a sign-off, so the seconds of one bench depend on what ran beside it. The work did not grow: every stage bench saved about 2 % fewer timepoints (ramp at slow 29,707 against 30,261, sine at typical 43,882 against 44,849, start-up at slow 11,461 against 11,634), and the instruction counts below measure a conversion's cost. The planted fault on the Cs units now redraws the layout before its runs.
 
 Cost of one stage run
 ---------------------

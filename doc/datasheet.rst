@@ -157,12 +157,12 @@ The trim code is chosen once for each process at 27 C and 1.8 V, as the centre o
      - 3
      - 3
 
-Each of the 40 mismatch dice of ss was searched the same way, and every one trimmed at code 3.
+Each of the 40 mismatch dice of ss was searched the same way on the drawn MDAC: 38 trimmed at code 3 and two (seeds 6 and 39) at code 4.
 
 Performance
 -----------
 
-Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 0e59444 on 2026-12-22 (``signoff run signoff/benhold.toml`` and ``signoff run signoff/ota.toml``), whose circuits, layout and benches are those of this datasheet. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
+Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 9a310b0 on 2026-12-23 (``signoff run`` on ``signoff/benhold.toml``, ``signoff/mdac.toml`` and ``signoff/ota.toml``), whose circuits, layouts and benches are those of this datasheet. The OTA and the MDAC are extracted from their layouts in every bench, and the other blocks are simulated from their schematics. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
 
 .. list-table::
    :header-rows: 1
@@ -175,52 +175,52 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - Source
    * - Residue error, ramp, after up to 20 mV of offset is removed
      - ≤ 1.0 mV
-     - 0.27 mV
-     - 0.49 mV
-     - 0.33 mV
-     - schematic, OTA extracted
+     - 0.29 mV
+     - 0.57 mV
+     - 0.36 mV
+     - MDAC and OTA extracted
    * - Decision error, ramp, input-referred
      - ≤ 60 mV
      - 10 mV
      - 10 mV
      - 10 mV
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - Residue error from the tenth conversion after power-up
      - ≤ 1.0 mV
-     - 0.24 mV
-     - 0.46 mV
-     - 0.28 mV
-     - schematic, OTA extracted
+     - 0.25 mV
+     - 0.52 mV
+     - 0.30 mV
+     - MDAC and OTA extracted
    * - SFDR of the held output at the strobe, 12.03125 MHz, 64 samples
      - ≥ 64 dB
-     - 99.4 dB
-     - 78.0 dB
-     - 102.5 dB
-     - schematic, OTA extracted
+     - 98.8 dB
+     - 75.9 dB
+     - 102.3 dB
+     - MDAC and OTA extracted
    * - Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code
      - ≥ 38 of 40
      - 
      - 40 of 40
      - 
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - The same at -40 C (stretch)
      - ≥ 38 of 40
      - 
      - 40 of 40
      - 
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - Mismatch samples deciding right at ±0.185 and ±0.065 V, 0 C
      - ≥ 38 of 40
      - 
      - 40 of 40
      - 
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - Sigma of the common mode at the strobe under mismatch, 0 C
      - ≤ 5 mV
      - 
-     - 2.92 mV
+     - 2.66 mV
      - 
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - OTA DC gain at the swing edge
      - ≥ 70 dB
      - 74.7 dB
@@ -229,33 +229,33 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - extracted
    * - Phase margin at β ½
      - ≥ 60°
-     - 85.0°
-     - 84.9°
-     - 81.6°
+     - 85.3°
+     - 85.5°
+     - 81.9°
      - extracted
    * - Phase margin at β 1, in the stage's feedback network
      - ≥ 45°
-     - 75.8°
-     - 73.3°
-     - 75.5°
+     - 76.6°
+     - 74.3°
+     - 75.9°
      - extracted
    * - Phase margin at β 1, OTA alone, IBIAS from the testbench
      - ≥ 45°
-     - 75.7°
-     - 73.3°
-     - 75.1°
+     - 76.5°
+     - 74.3°
+     - 75.5°
      - extracted
    * - CMFB phase margin
      - ≥ 45°
-     - 66.4°
-     - 59.9°
-     - 68.1°
+     - 67.2°
+     - 60.7°
+     - 68.9°
      - extracted
    * - Loop crossover at β ½
      - ≥ 60 MHz
-     - 92 MHz
-     - 113 MHz
-     - 82 MHz
+     - 86 MHz
+     - 106 MHz
+     - 77 MHz
      - extracted
    * - Least OTA VDS margin
      - ≥ 100 mV
@@ -271,16 +271,16 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - extracted
    * - Output common mode at the strobe, ramp and sine
      - ≤ 15 mV
-     - 6.3 and 5.9 mV
-     - 4.2 and 4.1 mV
-     - 7.6 and 7.2 mV
-     - schematic, OTA extracted
+     - 6.9 and 6.5 mV
+     - 5.0 and 5.0 mV
+     - 7.9 and 7.5 mV
+     - MDAC and OTA extracted
    * - Output common mode at the residue instant, ramp and sine
      - ≤ 10 mV
-     - 2.7 and 2.6 mV
-     - 4.2 and 3.6 mV
-     - 2.9 and 2.9 mV
-     - schematic, OTA extracted
+     - 2.4 and 2.3 mV
+     - 3.8 and 3.2 mV
+     - 3.5 and 3.5 mV
+     - MDAC and OTA extracted
    * - Flash threshold error, common mode at VCM and VCM ± 30 mV
      - ≤ 10 mV
      - 0.36 mV
@@ -289,16 +289,22 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - schematic
    * - Comparator offset sigma behind the threshold capacitors, 30 samples
      - ≤ 6 mV
-     - 3.28 mV
-     - 3.19 mV
-     - 3.27 mV
+     - 3.99 mV
+     - 3.91 mV
+     - 4.06 mV
      - schematic
+   * - Nominal Cs/Cf of the drawn array against the schematic's, through the MDAC's own switches (project row)
+     - within 0.05 %
+     - 0.008 %
+     - 0.006 %
+     - 0.009 %
+     - MDAC extracted
    * - Cs/Cf sigma over mean, 30 samples
      - ≤ 0.15 %
-     - 0.04 %
+     - 0.025 %
      - 
      - 
-     - schematic
+     - MDAC extracted
    * - Smallest Δt step between codes
      - ≥ 0.5 ns
      - 3.96 ns
@@ -319,42 +325,44 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - schematic
    * - Power while converting
      - ≤ 3.0 mW
-     - 1.84 mW
+     - 1.87 mW
      - 
      - 
-     - schematic, OTA extracted
+     - MDAC and OTA extracted
    * - Model residue error against the transistors' (agreement)
      - ≤ 0.3 mV
-     - 0.003 mV
-     - 0.113 mV
-     - 0.031 mV
-     - model and schematic, OTA extracted
+     - 0.005 mV
+     - 0.197 mV
+     - 0.032 mV
+     - model, and transistors with the MDAC and OTA extracted
    * - Largest per-conversion difference of the two residue errors
      - ≤ 0.3 mV
-     - 0.015 mV
-     - 0.113 mV
-     - 0.059 mV
-     - model and schematic, OTA extracted
+     - 0.054 mV
+     - 0.197 mV
+     - 0.102 mV
+     - model, and transistors with the MDAC and OTA extracted
    * - Model residue error
      - ≤ 1.0 mV
-     - 0.27 mV
+     - 0.29 mV
      - 0.37 mV
-     - 0.30 mV
+     - 0.33 mV
      - model
    * - Transistor residue error on the model's record
      - 
-     - 0.27 mV
-     - 0.49 mV
-     - 0.33 mV
-     - schematic, OTA extracted
+     - 0.29 mV
+     - 0.56 mV
+     - 0.36 mV
+     - MDAC and OTA extracted
    * - Model SNDR, 1024 samples at 12.04 MHz, noise estimate included (stretch)
      - ≥ 57 dB
-     - 59.7 dB
-     - 60.3 dB
-     - 58.9 dB
+     - 59.8 dB
+     - 60.4 dB
+     - 59.0 dB
      - model
 
-The OTA layout and the MDAC layout, with its three bootstrapped switch cells, are clean in KLayout's and Magic's DRC and match their schematics in Netgen (``signoff run signoff/ota.toml`` and ``signoff run signoff/mdac.toml``, SIGNOFF PASS). The MDAC's own configuration also holds the Cs/Cf sigma of the drawn array and its nominal ratio against the schematic's (page "Block figures", sections "Capacitor array" and "MDAC layout"). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units drawn 11.3 µm long (``model_residue``) and the OTA's gate vias left out of the layout (LVS).
+Against the clean-clone run of commit 0e59444, which simulated the MDAC from its schematic with estimated wire loads, the drawn MDAC moved the residue error from 0.27, 0.49 and 0.33 mV to 0.29, 0.57 and 0.36 mV, the held output's SFDR at slow from 78.0 to 75.9 dB, and the model's agreement at slow from 0.114 to 0.197 mV. The summing nodes and the outputs carry about 40 and 45 fF more than the estimates, so the stage settles a little later. The model followed part of that once the loop and step benches took the drawn wiring as fixed capacitors (the difference at slow went from 0.216 to 0.197 mV), and the rest was not traced. The comparator offset sigma reads 3.9 to 4.1 mV where it read 3.2 to 3.3 mV: its bench is the same circuit, but the flash's hold switches became a subcircuit of their own (``bootstrap_w1``), and the same seeds now draw other dice (sample 1 at typical moved from -2.49 to -0.38 mV).
+
+The OTA layout and the MDAC layout, with its three bootstrapped switch cells, are clean in KLayout's and Magic's DRC and match their schematics in Netgen (``signoff run signoff/ota.toml`` and ``signoff run signoff/mdac.toml``, SIGNOFF PASS). The MDAC's own configuration also holds the Cs/Cf sigma of the drawn array and its nominal ratio against the schematic's (page "Block figures", sections "Capacitor array" and "MDAC layout"). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units typed 11.13 µm long in the MDAC's schematic and layout alike (``model_residue``), the same units drawn 11.13 µm long in the layout alone, which LVS accepts because it allows 1 % on a device's size (``nominal_ratio`` of the MDAC's configuration), and the OTA's gate vias left out of the layout (LVS).
 
 Noise
 -----
@@ -410,7 +418,7 @@ Real-number model
 
 The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
-The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.27 to 0.49 mV in the clean-clone run of commit 0e59444, and miss that row at slow and fast.
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.29 to 0.56 mV in the clean-clone run of commit 9a310b0, and miss that row at every corner.
 
 The model's parameters at each corner:
 
@@ -900,11 +908,15 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
    * - ``crossed_ota_headroom``
      - The least OTA VDS margin is 87, 61, 90 and 69 mV at four crossings, against the 100 mV that the project row holds at the sign-off corners.
    * - ``stage_operating_point``
-     - The stage testbenches start from an operating point that ngspice's Newton iteration reaches without stepping at the three corners and at 77 of the 80 mismatch samples. Samples 14, 24 and 27 at -40 C need dynamic gmin stepping, which completes, and no run falls back to the transient operating point.
+     - The stage testbenches start from an operating point that ngspice's Newton iteration reaches without stepping at the three corners and at 76 of the 80 mismatch samples with the MDAC drawn. Samples 10, 26, 34 and 39 at -40 C need dynamic gmin stepping, which completes, and no run falls back to the transient operating point.
    * - ``phase_gen_p1e_load``
      - The ``phase_gen`` bench loads p1e more heavily than the stage does, so its p1e times read 16 to 22 ps late. The model takes its sampling instant from the ``sampling_delay`` bench instead.
    * - ``input_switch_spread``
      - The extracted input switch varies 10.2 % over 0.55 to 1.05 V at slow, against the 10 % budget of its block (8.5 % on the schematic). The residue rows judge its effect on the stage.
+   * - ``ends_start_common_mode``
+     - At three supply and temperature ends the first conversion after the bench's start lies up to 16.1 mV off VCM, against 15 mV at the strobe and 10 mV at the residue instant, because the start holds the CMFB sense node at its value at the sign-off corner. Every later conversion lies within 5 mV.
+   * - ``crossed_not_repeated``
+     - ``make crossed`` has not been run with the drawn MDAC. Its figures above are from the schematic MDAC.
    * - ``flash_layout``, ``phase_gen_layout``, ``stage_layout``
      - The macro is drawn block by block. The OTA and the MDAC are drawn, and the other blocks are simulated from their schematics with estimated wire loads.
 

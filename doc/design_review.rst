@@ -121,7 +121,7 @@ The plan was read against the specification and its limits by reviewers who had 
      - Listing the stage alone would leave the fixture, the block benches and the mismatch and trim commands without their subcircuits, and the phase-margin rows would fall back to the schematic.
      - high
      - Every block stays listed with its own layout key, and the stage is added with its layout, which extracts flat.
-     - ``signoff/benhold.toml`` names the layouts of the OTA, the MDAC and the three switch cells in the MDAC, each with its merged extraction, and the sign-off report of the clean-clone run names the extracted netlist for every stage bench. The flash, the phase generator, the gates, the bias and the top cell are not drawn yet (``signoff/pending``).
+     - ``signoff/benhold.toml`` names the layouts of the OTA, the MDAC and the three switch cells in the MDAC, each with its merged extraction. The sign-off report of the clean-clone run of commit 9a310b0 lists those extractions and layouts among its inputs, and its notes name the blocks that each bench still simulates from their schematics (bias, phase_gen, comparator, the gates and bootstrap_w1). The flash, the phase generator, the gates, the bias and the top cell are not drawn yet (``signoff/pending``).
    * - R5-3
      - The MDAC instantiated the capacitor array and 13 bootstrapped switches of one parametrised subcircuit, so their layouts would reach no stage bench, an MDAC drawn without its switches fails LVS, the decks include parents by path, and the flash's hold switches are a fourth size.
      - high
@@ -132,6 +132,11 @@ The plan was read against the specification and its limits by reviewers who had 
      - medium
      - ``signoff/mdac.toml`` holds a project row on the extracted nominal ratio, read through the MDAC's own switches, within 0.05 % of the schematic's at every corner, and the layout script prints each side's summing-node coupling.
      - ``signoff/mdac.toml``, row ``nominal_ratio`` at typical, slow and fast (-0.008, -0.006 and -0.009 % on commit 939b57b); ``make layout`` prints the couplings (page "Block figures", section "MDAC layout").
+   * - R5-5
+     - The budgets did not close: about 23,900 CPU-s against 14,000, more with every block extracted, and one step held four layout scripts, the OTA rewire and a new trim search.
+     - high
+     - One block drawn at a time, the cost of a conversion measured before and after each, merged extraction where Magic's fingers cost time, and the trim search again as its own step after the MDAC and after the flash.
+     - The page on the simulation time gives the mismatch deck at slow, 0 C before and after the MDAC was drawn: the transient of a 100 ns record took 28.3 G instructions against 34.0 G, and a whole record about 12 % less time side by side. The trim search ran again at the five processes and the 40 dice on the drawn MDAC (page "Trim"). ``.ci/run`` prints the wall time and CPU time of the clean-clone run: 1627 s and 10,660 CPU-s for commit 9a310b0, with the MDAC and the OTA extracted in every bench.
    * - R5-6
      - A stage run spent about 30 of a mismatch sample's 110 CPU-s before its transient: a second netlist expansion for a trim code that the deck already had, and an operating point whose dynamic gmin stepping failed. 8 stage runs of a clean-clone sign-off fell back to the transient operating point, which can leave a latch metastable. The extracted OTA had 231 devices where the schematic has 68.
      - medium

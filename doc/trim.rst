@@ -107,7 +107,7 @@ With the earlier OTA (tail 280 uA), at typical the held output's SFDR over the f
 Mismatch dice
 -------------
 
-Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 8`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V) on 2026-12-21, with the OTA of a 15:1 tail and sinks of 16 fingers, recorded with ``scripts/trim_codes.py record``. It took 117 minutes of wall time and 756 CPU-minutes, sharing the machine with the five process searches, the supply and temperature ends and the crossed corners; no search reached signoff's time-out. With the earlier OTA (tail 280 uA) 31 dice took code 3, 8 code 2 and one code 4.
+Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 8`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V) on 2026-12-22 and 23, on commit fcc62ea, with the MDAC and the OTA extracted, recorded with ``scripts/trim_codes.py record``. It took 64 minutes of wall time and 434 CPU-minutes, for part of it beside the supply and temperature ends and single benches; no search reached signoff's time-out. On the schematic MDAC every die took code 3, 31 of them with a window of 2 to 4. With the drawn MDAC the hold settles a little later, so code 2 fails, on the 2 mV settling limit, at 23 of the 40 dice: 38 dice take code 3 and two take code 4, and the window of seed 22 is code 3 alone.
 
 .. list-table::
    :header-rows: 1
@@ -116,17 +116,25 @@ Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 8`` 
      - Code
      - Window
      - Status
-   * - 1, 3, 4, 5, 7, 8, 10, 11, 12, 13, 14, 16, 17, 18, 19, 20, 22, 23, 24, 25, 27, 28, 31, 32, 33, 34, 35, 36, 37, 38, 40
+   * - 1, 2, 11, 15, 16, 19, 23, 25, 27, 32, 33, 37, 38, 40
      - 3
      - 2 to 4
      - trimmed
-   * - 2, 6, 9, 15, 26, 30, 39
+   * - 14, 26, 30
      - 3
      - 2 to 5
      - trimmed
-   * - 21, 29
+   * - 22
+     - 3
+     - 3 to 3
+     - trimmed
+   * - 3, 4, 5, 7, 8, 9, 10, 12, 13, 17, 18, 20, 21, 24, 28, 29, 31, 34, 35, 36
      - 3
      - 3 to 4
      - trimmed
+   * - 6, 39
+     - 4
+     - 3 to 5
+     - trimmed
 
-All 40 dice found a code, every one of them code 3, the code of the ss process. Their windows are 2 to 4 (31 dice), 2 to 5 (7) and 3 to 4 (2), against 2 to 4 for the ss process without mismatch.
+All 40 dice found a code: 38 take code 3, the code of the ss process, and seeds 6 and 39 take code 4. Their windows are 2 to 4 (14 dice), 2 to 5 (3), 3 to 4 (20), 3 to 5 (2) and code 3 alone (seed 22), against 2 to 4 for the ss process without mismatch.

@@ -270,7 +270,7 @@ MDAC layout
 
 ``scripts/layout/mdac.py`` draws the MDAC as one cell, 190 by 146 um: the eight unit capacitors, the thirteen bootstrapped switches, the two bottom-plate switches and the eight DAC switches. It places devices from Magic's kit generators and the switch cells of ``scripts/layout/bootstrap.py`` and writes the wiring of the P half out, then reflects it about the horizontal axis with the nets renamed, so the N half is its mirror image. It reads no schematic and routes nothing automatically.
 
-The array is two rows of four units inside a ring of 16 dummy units, both plates of each dummy on vss. The P row reads Cf, Cs a, Cs b, Cf and the N row below it the same, so each side's Cf and Cs halves share one centroid. Each summing node is one met4 sheet over its row, which covers every gap between the units, so each unit sees the same coupling from its own summing node; with bars in place of a sheet Cs came out 0.105 fF above Cf. The summing nodes leave at the right edge on met5 toward the OTA. A vss shield runs along the axis between the rows. The bottom-plate leads run on met2 under the outer dummies to a bank of switches above the P row (below the N row): the input, flip and hold switches of each plate and the DAC pair of each Cs half sit beside their plates. The output short sits on the axis at the right edge, with the two bottom-plate switches. A vss track runs between the output and the input in the channel under the bank, because the output held there while the input moves on picked up 2.4 mV through 6 fF of coupling in the first layout (see the note on the input coupled to the held output).
+The array is two rows of four units inside a ring of 16 dummy units, both plates of each dummy on vss. The P row reads Cf, Cs a, Cs b, Cf and the N row below it the same, so each side's Cf and Cs halves share one centroid. The two sides are not interleaved with each other, although the plan interleaves Cf and each Cs half across both sides: each summing node is one sheet over its own row, and interleaving the rows would make the two summing nodes cross, which the mirrored halves cannot draw without one of them changing layer at the crossing. A gradient along the rows moves each side's Cf and Cs alike, and one across the rows moves the two sides' capacitors, not their ratios. Each summing node is one met4 sheet over its row, which covers every gap between the units, so each unit sees the same coupling from its own summing node; with bars in place of a sheet Cs came out 0.105 fF above Cf. The summing nodes leave at the right edge on met5 toward the OTA. A vss shield runs along the axis between the rows. The bottom-plate leads run on met2 under the outer dummies to a bank of switches above the P row (below the N row): the input, flip and hold switches of each plate and the DAC pair of each Cs half sit beside their plates. The output short sits on the axis at the right edge, with the two bottom-plate switches. A vss track runs between the output and the input in the channel under the bank, because the output held there while the input moves on picked up 2.4 mV through 6 fF of coupling in the first layout (see the note on the input coupled to the held output).
 
 After writing the GDS the script extracts the cell and prints each side's summing-node coupling. Run: ``make layout`` on commit fcc62ea.
 

@@ -169,10 +169,12 @@ The clean-clone run
 
 The mismatch samples ran 10 to 18 % faster with the MDAC drawn, and the ramps, sines and start-ups from 3 % faster to 27 % slower, while the comparator, flash and phase generator benches, which the MDAC does not reach, ran 7 to 19 % faster. Eight runs share the machine throughout a sign-off, so the seconds of one bench depend on what ran beside it. The work did not grow: every stage bench saved about 2 % fewer timepoints (ramp at slow 29,707 against 30,261, sine at typical 43,882 against 44,849, start-up at slow 11,461 against 11,634), and the instruction counts below measure a conversion's cost. The planted fault on the Cs units now redraws the layout before its runs.
 
+A second clean-clone run, of commit cdfc3de (documents changed only), printed the same values for every row of the three configurations and took 1784 s of wall time (29.7 minutes) and 11,738 CPU-s, with the stage's specification rows in 1347 s against 1214 s. The wall time is close to the 30 minutes that the specification aims at, and it moves by about 10 % between runs of the same circuits.
+
 Cost of one stage run
 ---------------------
 
-Each step below was measured on the deck of one mismatch sample at slow, 0 C (the nominal die at code 3, 6 conversions, 611 ns), taken from a ``signoff sim`` run folder and run again with ngspice outside sign-off, with ``rusage all`` at the end of its control block. Helpers and other simulations shared the machine during most of these runs. Two runs with the same timepoints and Newton iterations then differed by up to 20 % in CPU seconds, so each step also gives instruction counts from ``valgrind --tool=callgrind`` on a 100 ns record of the same deck, which do not depend on the load. Every figure of the record stayed within the accuracy given at the end of this page.
+Each step below was measured on the deck of one mismatch sample at slow, 0 C (the nominal die at code 3, 6 conversions, 611 ns), taken from a ``signoff sim`` run folder and run again with ngspice outside sign-off, with ``rusage all`` at the end of its control block. Other simulations shared the machine during most of these runs. Two runs with the same timepoints and Newton iterations then differed by up to 20 % in CPU seconds, so each step also gives instruction counts from ``valgrind --tool=callgrind`` on a 100 ns record of the same deck, which do not depend on the load. Every figure of the record stayed within the accuracy given at the end of this page.
 
 .. list-table::
    :header-rows: 1

@@ -90,17 +90,8 @@ ccompn outn 0 30f
 cwoutp outp 0 10f
 cwoutn outn 0 10f
 
-* Wiring of the drawn MDAC, from its extraction, as in the amplify network of the loop bench
-cwfp cfp xp 25.4f
-cwspa cspa xp 12.7f
-cwspb cspb xp 12.7f
-cwfn cfn xn 25.4f
-cwsna csna xn 12.7f
-cwsnb csnb xn 12.7f
-cwxp xp 0 40f
-cwxn xn 0 40f
-cwmoutp outp 0 45f
-cwmoutn outn 0 45f
+* Wiring of the drawn MDAC, as in the amplify network of the loop bench
+.include benches/mdac_wiring.inc
 
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .save v(outp) v(outn)

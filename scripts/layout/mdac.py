@@ -504,16 +504,14 @@ def draw_axis(top, layout):
 # Extraction report
 
 def couplings(path):
+    """Wiring capacitance between each pair of nets of the merged extraction."""
+    with open(path) as handle:
+        elements = extract.read_netlist(handle.read())
     total = {}
-    for line in open(path):
-        words = line.split()
-        if len(words) >= 4 and words[0].upper().startswith("C") and not words[0].upper().startswith("CX"):
-            try:
-                value = extract.number(words[3])
-            except extract.ExtractionError:
-                continue
-            pair = frozenset(words[1:3])
-            total[pair] = total.get(pair, 0.0) + value
+    for element in elements:
+        if element.name[0].upper() == "C":
+            pair = frozenset(element.nodes)
+            total[pair] = total.get(pair, 0.0) + extract.number(element.model)
     return total
 
 

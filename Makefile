@@ -116,13 +116,15 @@ trim-judge:
 windows:
 	$(PYTHON) scripts/trim_codes.py windows
 
-# Each process at its recorded code at the supply and temperature ends, and the OTA crossover
-# there and at 27 C
+# Each process at its recorded code at the supply and temperature ends, the full ramp at the slow
+# process's low-supply hot end, and the OTA crossover at the ends and at 27 C
 ends: stimuli layout trim/codes.spice
 	mkdir -p build
 	status=0; \
 	$(SIGNOFF) sim $(CORNERS) mismatch ota_loop --corner $(PROCESSES) --at vdd=1.62,1.98 --at temp=-40,85 --samples 0 \
 	    -j $(JOBS) --out build/ends/extremes | tee build/ends.log || status=$$?; \
+	$(SIGNOFF) sim $(CORNERS) ramp --corner ss27 --at vdd=1.62 --at temp=85 --samples 0 --out build/ends/ramp \
+	    | tee -a build/ends.log || status=$$?; \
 	$(SIGNOFF) sim $(CORNERS) ota_loop --corner $(PROCESSES) --samples 0 -j $(JOBS) --out build/ends/nominal \
 	    | tee -a build/ends.log || status=$$?; \
 	exit $$status

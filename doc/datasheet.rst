@@ -416,7 +416,7 @@ The OTA's folding sinks give about half of the amplify-phase noise power and the
 Real-number model
 -----------------
 
-The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits, because the gain-boosted cascodes recover slowly after a large step. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
+The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits and the loop's two poles do not give. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
 The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.29 to 0.56 mV in the clean-clone run of commit 9a310b0, and miss that row at every corner.
 

@@ -147,3 +147,8 @@ The plan was read against the specification and its limits by reviewers who had 
      - medium
      - The model samples at the moment the bottom-plate switch really opens, taken from a sampling-delay bench on the phase generator's own p1e edge, tracks its input without a time grid, and clocks at the testbenches' half-swing edge (see the note on the model's input network at IF).
      - ``make model-if`` converts that sine on the transistors and on the model at three corners; its results are in the datasheet.
+   * - E1
+     - The full ramp at ss, 1.62 V, 85 C read 1.12 mV, because the CMFB sense capacitors kept charging through their switches after the amplify loop settled.
+     - high
+     - Sense switches twice as wide.
+     - Row ``residue_error_ss_low_supply_hot`` in ``make ends``.

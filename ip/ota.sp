@@ -109,12 +109,15 @@ xrcm vcmfb cmgate vss sky130_fd_pr__res_high_po_0p35 l=0.52
 * small NMOS alone conducts at every corner and injects the least charge. Its body sits at vbp, within
 * 40 mV of the settled control voltage at every corner. At the DC operating point only junction leakage
 * reaches the sense node, and with the body at vss the sense node and vcmref started near 0 V.
-xnaop capt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpaop capt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnaon cant p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpaon cant p2b outn outn sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnasp capb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnasn canb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* In p2 each sense capacitor loads its output through these switches. Their resistance in series with
+* it must stay well under the amplify loop's time constant, or the capacitor keeps charging after the
+* loop has settled and leaves a slow tail in the residue, worst at ss, 1.62 V, 85 C.
+xnaop capt p2 outp outp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider injects more charge and moves the output common mode at the residue instant
+xpaop capt p2b outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider injects more charge and moves the output common mode at the residue instant
+xnaon cant p2 outn outn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider injects more charge and moves the output common mode at the residue instant
+xpaon cant p2b outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider injects more charge and moves the output common mode at the residue instant
+xnasp capb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the output side
+xnasn canb p2 vcmfb vbp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pair a to VCM and vcmref, on in p1
 xnacp capt p1 vcm vcm sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

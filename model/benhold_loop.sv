@@ -42,8 +42,8 @@ module benhold_loop
   // The loop gain is an integrator that crosses unity at the measured crossover, and a second pole
   // placed where the measured phase margin puts it. The input stage saturates as a tanh.
   // After each step of the amplify target the output also lags by a share of the step that decays
-  // slowly, as the gain-boosted cascodes recover. Share and time constant are fitted to the step
-  // bench; the tail is left out of the hold, which no bench fits.
+  // more slowly than the two poles give. Share and time constant are fitted to the step bench; the
+  // tail is left out of the hold, which no bench fits.
   always begin
     @(posedge amplify);
     last_target = target;

@@ -556,7 +556,7 @@ def main():
                              isolated=True))
 
     pmos_switches = [name for name, device in devices.items()
-                     if device["model"] == "pfet_01v8_lvt" and device["l"] == 0.35 and device["w"] == 2]
+                     if device["model"] == "pfet_01v8_lvt" and device["nets"][1] in ("p1b", "p2b")]
     resistors = [name for name, device in devices.items() if device["model"].startswith("res_")]
     capacitors = [name for name, device in devices.items() if device["model"].startswith("cap_")]
 

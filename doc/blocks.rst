@@ -133,11 +133,11 @@ At typical, 1.62 and 1.98 V and -40 and 85 C move Δt by less than 0.5 ns. t_dec
 OTA
 ---
 
-Runs: ``signoff sim signoff/benhold.toml ota_loop`` (typical, slow and fast, and 20 mismatch samples at slow) and ``signoff sim signoff/benhold.toml ota_step --samples 0``, on 2026-12-21, with the OTA extracted from ``make layout`` after its tail was raised to 15:1 and its sinks to 16 fingers. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
+Runs: ``signoff sim signoff/benhold.toml ota_loop`` (typical, slow and fast, and 20 mismatch samples at slow) and ``signoff sim signoff/benhold.toml ota_step --samples 0``, on 2026-12-23 on commit 0643b53, with the OTA extracted from ``make layout``. The loop is closed with the kit's MIM capacitors and switch devices. The bootstrapped switches are represented in this AC bench by lvt devices whose gates sit one supply above the signal, because a boost capacitor has no DC operating point. Headroom is the least VDS less the saturation voltage of a copy of each device placed in the bench at the same gate-source voltage, so the bench reads node voltages only.
 
 The tail mirrors IBIAS 15:1, about 320 uA at typical; at 13:1 (280 uA) the stage at ss, 1.62 V, 85 C had no trim code that both settled the hold and met the residue (see the note on the trim window at the hot, low-supply end). The folding sinks carry about 360 uA against it, so no cascode turns off while the OTA slews; the top sources carry about 200 uA each, 127 uA of it fixed (L 4 for the gain) and the rest from the CMFB sources. The PMOS cascodes stay at L 1: at L 2 their gate capacitance put a pole in the CMFB path (see the note on the common mode at the short codes). The NMOS cascodes are gain-boosted, with 0.2 pF on each booster output.
 
-The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode.
+The common-mode loop senses the outputs on two capacitor pairs that take turns (one in p2, one in p1, each refreshed against VCM while the other senses), so it stays closed through the phase change, and the outputs are shorted together in p1 in place of being forced to VCM. The refresh reference follows the loop's own control voltage through a two-stage unity-gain buffer, so the loop gain divides the replica and mirror errors that once set the output common mode. In p2 the sensing pair (0.4 pF a side) hangs on each output through an lvt transmission gate of 2 and 4 um and on the sense node through a 1 um NMOS. For a differential step the sense node stays still, so each output carries its sense capacitor behind the resistance of those switches, and a higher resistance leaves the capacitor charging after the loop has settled, a slow tail in the residue that is largest at ss, 1.62 V, 85 C (see the note on the residue tail from the CMFB sense capacitors). Wider switches inject more charge into the output common mode, and smaller sense capacitors slow the common-mode loop, so the capacitors stay at 0.4 pF.
 
 .. list-table::
    :header-rows: 1
@@ -151,25 +151,25 @@ The common-mode loop senses the outputs on two capacitor pairs that take turns (
      - 71.8 dB
      - 72.3 dB
    * - phase margin at beta 1/2, amplify load
-     - 85.0 deg
-     - 84.9 deg
-     - 81.6 deg
+     - 83.6 deg
+     - 88.3 deg
+     - 79.7 deg
    * - phase margin at beta 1, hold load
-     - 75.8 deg
-     - 73.3 deg
-     - 75.5 deg
+     - 79.2 deg
+     - 79.6 deg
+     - 76.2 deg
    * - common-mode loop phase margin, lowest of three states
-     - 66.4 deg
-     - 59.9 deg
-     - 68.1 deg
+     - 71.6 deg
+     - 68.5 deg
+     - 72.6 deg
    * - crossover at beta 1/2
-     - 92.0 MHz
-     - 113.1 MHz
-     - 81.5 MHz
+     - 78.3 MHz
+     - 92.3 MHz
+     - 71.6 MHz
    * - crossover at beta 1
-     - 191.8 MHz
-     - 236.2 MHz
-     - 160.7 MHz
+     - 157.2 MHz
+     - 203.4 MHz
+     - 133.8 MHz
    * - least VDS margin over saturation
      - 136 mV
      - 164 mV
@@ -177,21 +177,21 @@ The common-mode loop senses the outputs on two capacitor pairs that take turns (
    * - output common-mode offset
      - 0.65 mV
      - 0.21 mV
-     - 0.96 mV
+     - 0.92 mV
    * - 0.5 V step at beta 1/2, error 20 ns after the step
-     - 0.27 mV
-     - 0.77 mV
-     - 0.57 mV
+     - 0.021 mV
+     - 0.076 mV
+     - 0.85 mV
    * - the same, 30 ns after the step
-     - 0.008 mV
-     - 0.051 mV
-     - 0.0002 mV
+     - 0.0014 mV
+     - 0.0068 mV
+     - 0.032 mV
    * - power, OTA and CMFB
      - 1.62 mW
      - 1.36 mW
      - 1.86 mW
 
-Under mismatch at slow (20 samples) the output common-mode offset has a sigma of 2.78 mV (-7.2 to +6.6 mV), the least common-mode phase margin is 48.9 deg and the least gain at the swing edge 69.5 dB; the specification holds the gain at the nominal device, so this is not a row, but it is below the nominal bar and is recorded here.
+Under mismatch at slow (20 samples) the output common-mode offset has a sigma of 3.50 mV (-7.2 to +6.6 mV), the least common-mode phase margin is 59.8 deg and the least gain at the swing edge 68.3 dB; the specification holds the gain at the nominal device, so this is not a row, but it is below the nominal bar and is recorded here.
 
 Comparator and flash
 --------------------

@@ -133,7 +133,7 @@ CLK high is the sampling phase. The bottom-plate switch opens on p1e, a little a
 
 From the same runs, t_dec is 1.50, 2.14 and 1.21 ns, the non-overlap of p1 and p2 is 1.35, 2.35 and 0.92 ns, and P2E leads the opening of the feedback capacitor by 0.66, 1.19 and 0.43 ns at typical, slow and fast.
 
-The trim code is chosen once for each process at 27 C and 1.8 V, as the centre of the longest run of passing codes. Every process window holds at least three codes and leaves a passing code on each side of the chosen one, and the chosen code holds at the supply and temperature ends (page "Trim", section "Windows and codes").
+The trim code is chosen once for each process at 27 C and 1.8 V, as the centre of the longest run of passing codes. Every process window holds at least three codes and leaves a passing code on each side of the chosen one (page "Trim", section "Windows and codes"). The tt window reaches code 0, the end of the range, because even the shortest Δt settles the hold at tt, so its true lower end is not known.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +145,19 @@ The trim code is chosen once for each process at 27 C and 1.8 V, as the centre o
      - sf
      - fs
    * - Passing window
-     - 2 to 5
-     - 2 to 4
+     - 0 to 5
+     - 1 to 5
      - 2 to 6
-     - 2 to 5
+     - 1 to 6
      - 2 to 5
    * - TRIM code
-     - 3
+     - 2
      - 3
      - 4
      - 3
      - 3
 
-Each of the 40 mismatch dice of ss was searched the same way on the drawn MDAC: 38 trimmed at code 3 and two (seeds 6 and 39) at code 4.
+Each of the 40 mismatch dice of ss was searched the same way: 26 trimmed at code 3 and 14 at code 4.
 
 Performance
 -----------

@@ -10,7 +10,7 @@ The other stage benches start with the common-mode loop settled (``benches/settl
 Windows and codes
 -----------------
 
-Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 -j 5`` (the command of ``make trim-processes``) on 2026-12-23, on commit 0643b53, with the MDAC and the OTA extracted from their layouts. The search was run again because the OTA's CMFB sense switches were widened, which settles both the hold and the residue sooner. Before that the windows were tt 2 to 5, ss 2 to 4, ff 2 to 6, sf 2 to 5 and fs 2 to 5. The windows of tt, ss and sf now reach one or two codes further, those of ff and fs are unchanged, and tt takes code 2 in place of 3.
+Runs: ``signoff sim benches/corners.toml trim --corner tt27,ss27,ff27,sf27,fs27 -j 5`` (the command of ``make trim-processes``) on 2026-12-23, on commit 0643b53, with the MDAC and the OTA extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ With the earlier OTA (tail 280 uA), at typical the held output's SFDR over the f
 Mismatch dice
 -------------
 
-Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 7`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V) on 2026-12-23, on commit 0643b53, with the MDAC and the OTA extracted, recorded with ``scripts/trim_codes.py record``. It took 53 minutes of wall time on the otherwise idle 8-core machine; no search reached signoff's time-out. Before the CMFB sense switches were widened, 38 dice took code 3 and two took code 4, with windows of 2 to 5 at most and code 3 alone at seed 22. Now 37 windows reach at least one code further and none is narrower (seeds 3, 31 and 35 keep 3 to 4), and 12 dice whose window grew to 3 to 5 take code 4.
+Runs: ``signoff sim benches/corners.toml trim --corner ss27 --samples 40 -j 7`` (the command of ``make trim-seeds``, seeds 1 to 40 of the sign-off mismatch rows, at 27 C and 1.8 V) on 2026-12-23, on commit 0643b53, with the MDAC and the OTA extracted, recorded with ``scripts/trim_codes.py record``. It took 53 minutes of wall time on the otherwise idle 8-core machine; no search reached signoff's time-out.
 
 .. list-table::
    :header-rows: 1

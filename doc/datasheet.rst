@@ -34,7 +34,7 @@ Pins
      - analog input, common mode 0.8 V, 1 Vpp differential full scale
    * - OUTP, OUTN
      - output
-     - residue, valid when P2E falls
+     - residue, read as P2E falls through 90 % of the supply
    * - VREFP, VREFN
      - reference
      - 1.05 V and 0.55 V
@@ -87,7 +87,7 @@ Operating conditions
 Timing
 ------
 
-CLK high is the sampling phase. The bottom-plate switch opens on p1e, a little after CLK falls, and sets the sampling instant. The hold starts when p2 rises, the comparators are strobed Δt later, the DAC switches close t_dec after the strobe, and the residue is read when P2E falls, about 0.3 to 1.2 ns before the feedback capacitor opens at the end of p2.
+CLK high is the sampling phase. The bottom-plate switch opens on p1e, a little after CLK falls, and sets the sampling instant. The hold starts when p2 rises, the comparators are strobed Δt later, the DAC switches close t_dec after the strobe, and the residue is read when P2E falls, as it crosses 90 % of the supply, about 0.3 to 1.2 ns before the feedback capacitor opens at the end of p2. Later in the P2E edge the next stage's bottom-plate switches inject their charge and move the output common mode by several millivolts.
 
 Δt is timed from the CLK high time by a ratio of MIM capacitors, so it barely moves with process, supply or temperature. The table gives Δt for each code from the ``phase_gen`` bench (``signoff sim signoff/benhold.toml model --corner typical,slow,fast``, which runs that bench at each corner, on commit 90ce957).
 
@@ -173,7 +173,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - slow
      - fast
      - Source
-   * - Residue error, ramp, after up to 20 mV of offset is removed
+   * - Residue error, ramp, read as P2E crosses 90 % of the supply, after up to 20 mV of offset is removed
      - ≤ 1.0 mV
      - 0.29 mV
      - 0.57 mV
@@ -275,7 +275,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - 5.0 and 5.0 mV
      - 7.9 and 7.5 mV
      - MDAC and OTA extracted
-   * - Output common mode at the residue instant, ramp and sine
+   * - Output common mode at the residue instant, as P2E crosses 90 % of the supply, ramp and sine
      - ≤ 10 mV
      - 2.4 and 2.3 mV
      - 3.8 and 3.2 mV

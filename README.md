@@ -22,7 +22,7 @@ Every transistor figure below was made by `signoff run` on `signoff/benhold.toml
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| Residue error, ramp | ≤ 1.0 mV | 0.29 mV | 0.57 mV | 0.36 mV | MDAC and OTA extracted |
+| Residue error, ramp, read as P2E crosses 90 % of the supply | ≤ 1.0 mV | 0.29 mV | 0.57 mV | 0.36 mV | MDAC and OTA extracted |
 | Decision error, ramp | ≤ 60 mV | 10 mV | 10 mV | 10 mV | MDAC and OTA extracted |
 | Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.25 mV | 0.52 mV | 0.30 mV | MDAC and OTA extracted |
 | SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 98.8 dB | 75.9 dB | 102.3 dB | MDAC and OTA extracted |
@@ -38,7 +38,7 @@ Every transistor figure below was made by `signoff run` on `signoff/benhold.toml
 | Loop crossover at β ½ | ≥ 60 MHz | 86 MHz | 106 MHz | 77 MHz | extracted |
 | Least OTA VDS margin | ≥ 100 mV | 136 mV | 164 mV | 102 mV | extracted |
 | Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.9 and 6.5 mV | 5.0 and 5.0 mV | 7.9 and 7.5 mV | MDAC and OTA extracted |
-| Output common mode at the residue instant, ramp and sine | ≤ 10 mV | 2.4 and 2.3 mV | 3.8 and 3.2 mV | 3.5 and 3.5 mV | MDAC and OTA extracted |
+| Output common mode at the residue instant (P2E at 90 % of the supply), ramp and sine | ≤ 10 mV | 2.4 and 2.3 mV | 3.8 and 3.2 mV | 3.5 and 3.5 mV | MDAC and OTA extracted |
 | Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
 | Comparator offset sigma, 30 samples | ≤ 6 mV | 3.99 mV | 3.91 mV | 4.06 mV | schematic |
 | Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.025 % |  |  | MDAC extracted |
@@ -62,7 +62,7 @@ Everything that is not met or not built stands in `signoff/pending` with its rea
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | analog input, common mode 0.8 V, 1 Vpp differential full scale |
-| OUTP, OUTN | output | residue, valid when P2E falls |
+| OUTP, OUTN | output | residue, read as P2E falls through 90 % of the supply |
 | VREFP, VREFN | reference | 1.05 V and 0.55 V |
 | VCM, VCMX | reference | 0.8 V output common mode, 0.35 V summing node while sampling |
 | IBIAS | input | 20 µA into the macro |
@@ -122,7 +122,7 @@ The datasheet plots in `doc/` (residue transfer, held-output spectrum and model 
 
 `scripts/datasheet_plots.py` also takes any other run folder of `signoff sim`, and `--model` draws the spectrum of the model's codes from the `model_sine_codes.txt` of a model bench's run folder.
 
-Each process at its recorded code at the supply and temperature ends, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
+Each process at its recorded code at the supply and temperature ends on the 6-conversion record, the full ramp at ss, 1.62 V, 85 C, and each block's shortest bench at the crossed corners (the corners are in `benches/corners.toml`):
 
     make ends
     make crossed

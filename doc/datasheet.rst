@@ -162,7 +162,7 @@ Each of the 40 mismatch dice of ss was searched the same way: 26 trimmed at code
 Performance
 -----------
 
-Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit 9a310b0 on 2026-12-23 (``signoff run`` on ``signoff/benhold.toml``, ``signoff/mdac.toml`` and ``signoff/ota.toml``), whose circuits, layouts and benches are those of this datasheet. The OTA and the MDAC are extracted from their layouts in every bench, and the other blocks are simulated from their schematics. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (3, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
+Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a clean clone of commit aed0543 on 2026-12-23 (``signoff run`` on ``signoff/benhold.toml``, ``signoff/mdac.toml`` and ``signoff/ota.toml``), whose circuits, layouts and benches are those of this datasheet. The OTA and the MDAC are extracted from their layouts in every bench, and the other blocks are simulated from their schematics. The model rows come from the model bench in that run, and the phase-generator rows from the ``phase_gen`` bench. Each corner runs its own process's trim code (2, 3 and 4), each mismatch sample the code recorded for its die. The limits are those of the specification, or of the project where the specification names none.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +175,9 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - Source
    * - Residue error, ramp, read as P2E crosses 90 % of the supply, after up to 20 mV of offset is removed
      - ≤ 1.0 mV
-     - 0.29 mV
-     - 0.57 mV
-     - 0.36 mV
+     - 0.27 mV
+     - 0.25 mV
+     - 0.30 mV
      - MDAC and OTA extracted
    * - Decision error, ramp, input-referred
      - ≤ 60 mV
@@ -187,15 +187,15 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - MDAC and OTA extracted
    * - Residue error from the tenth conversion after power-up
      - ≤ 1.0 mV
-     - 0.25 mV
-     - 0.52 mV
-     - 0.30 mV
+     - 0.23 mV
+     - 0.28 mV
+     - 0.24 mV
      - MDAC and OTA extracted
    * - SFDR of the held output at the strobe, 12.03125 MHz, 64 samples
      - ≥ 64 dB
-     - 98.8 dB
-     - 75.9 dB
-     - 102.3 dB
+     - 89.4 dB
+     - 94.9 dB
+     - 101.7 dB
      - MDAC and OTA extracted
    * - Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code
      - ≥ 38 of 40
@@ -218,7 +218,7 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
    * - Sigma of the common mode at the strobe under mismatch, 0 C
      - ≤ 5 mV
      - 
-     - 2.66 mV
+     - 2.48 mV
      - 
      - MDAC and OTA extracted
    * - OTA DC gain at the swing edge
@@ -229,33 +229,33 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - extracted
    * - Phase margin at β ½
      - ≥ 60°
-     - 85.3°
-     - 85.5°
-     - 81.9°
+     - 83.6°
+     - 88.3°
+     - 79.7°
      - extracted
    * - Phase margin at β 1, in the stage's feedback network
      - ≥ 45°
-     - 76.6°
-     - 74.3°
-     - 75.9°
+     - 79.2°
+     - 79.6°
+     - 76.2°
      - extracted
    * - Phase margin at β 1, OTA alone, IBIAS from the testbench
      - ≥ 45°
-     - 76.5°
-     - 74.3°
-     - 75.5°
+     - 79.0°
+     - 79.6°
+     - 75.7°
      - extracted
    * - CMFB phase margin
      - ≥ 45°
-     - 67.2°
-     - 60.7°
-     - 68.9°
+     - 71.6°
+     - 68.5°
+     - 72.6°
      - extracted
    * - Loop crossover at β ½
      - ≥ 60 MHz
-     - 86 MHz
-     - 106 MHz
-     - 77 MHz
+     - 78 MHz
+     - 92 MHz
+     - 72 MHz
      - extracted
    * - Least OTA VDS margin
      - ≥ 100 mV
@@ -271,15 +271,15 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - extracted
    * - Output common mode at the strobe, ramp and sine
      - ≤ 15 mV
-     - 6.9 and 6.5 mV
-     - 5.0 and 5.0 mV
-     - 7.9 and 7.5 mV
+     - 5.9 and 5.6 mV
+     - 3.4 and 3.4 mV
+     - 6.4 and 6.0 mV
      - MDAC and OTA extracted
    * - Output common mode at the residue instant, as P2E crosses 90 % of the supply, ramp and sine
      - ≤ 10 mV
-     - 2.4 and 2.3 mV
-     - 3.8 and 3.2 mV
-     - 3.5 and 3.5 mV
+     - 3.6 and 3.4 mV
+     - 4.9 and 4.5 mV
+     - 2.7 and 3.3 mV
      - MDAC and OTA extracted
    * - Flash threshold error, common mode at VCM and VCM ± 30 mV
      - ≤ 10 mV
@@ -331,36 +331,34 @@ Runs: the transistor figures and the model rows come from ``bash .ci/run`` in a 
      - MDAC and OTA extracted
    * - Model residue error against the transistors' (agreement)
      - ≤ 0.3 mV
-     - 0.005 mV
-     - 0.197 mV
-     - 0.032 mV
+     - 0.007 mV
+     - 0.026 mV
+     - 0.030 mV
      - model, and transistors with the MDAC and OTA extracted
    * - Largest per-conversion difference of the two residue errors
      - ≤ 0.3 mV
-     - 0.054 mV
-     - 0.197 mV
-     - 0.102 mV
+     - 0.069 mV
+     - 0.026 mV
+     - 0.112 mV
      - model, and transistors with the MDAC and OTA extracted
    * - Model residue error
      - ≤ 1.0 mV
-     - 0.29 mV
-     - 0.37 mV
+     - 0.27 mV
+     - 0.22 mV
      - 0.33 mV
      - model
    * - Transistor residue error on the model's record
      - 
-     - 0.29 mV
-     - 0.56 mV
-     - 0.36 mV
+     - 0.27 mV
+     - 0.25 mV
+     - 0.30 mV
      - MDAC and OTA extracted
    * - Model SNDR, 1024 samples at 12.04 MHz, noise estimate included (stretch)
      - ≥ 57 dB
-     - 59.8 dB
-     - 60.4 dB
-     - 59.0 dB
+     - 59.9 dB
+     - 60.6 dB
+     - 59.1 dB
      - model
-
-Against the clean-clone run of commit 0e59444, which simulated the MDAC from its schematic with estimated wire loads, the drawn MDAC moved the residue error from 0.27, 0.49 and 0.33 mV to 0.29, 0.57 and 0.36 mV, the held output's SFDR at slow from 78.0 to 75.9 dB, and the model's agreement at slow from 0.114 to 0.197 mV. The summing nodes and the outputs carry about 40 and 45 fF more than the estimates, so the stage settles a little later. The model followed part of that once the loop and step benches took the drawn wiring as fixed capacitors (the difference at slow went from 0.216 to 0.197 mV), and the rest was not traced. The comparator offset sigma reads 3.9 to 4.1 mV where it read 3.2 to 3.3 mV: its bench is the same circuit, but the flash's hold switches became a subcircuit of their own (``bootstrap_w1``), and the same seeds now draw other dice (sample 1 at typical moved from -2.49 to -0.38 mV).
 
 The OTA layout and the MDAC layout, with its three bootstrapped switch cells, are clean in KLayout's and Magic's DRC and match their schematics in Netgen (``signoff run signoff/ota.toml`` and ``signoff run signoff/mdac.toml``, SIGNOFF PASS). The MDAC's own configuration also holds the Cs/Cf sigma of the drawn array and its nominal ratio against the schematic's (page "Block figures", sections "Capacitor array" and "MDAC layout"). Every planted fault is caught: the lower taps copied in the flash (``flash_threshold``), the p2e driver fed from the stretched phase (``p2e_lead``), the four Cs units typed 11.13 µm long in the MDAC's schematic and layout alike (``model_residue``), the same units drawn 11.13 µm long in the layout alone, which LVS accepts because it allows 1 % on a device's size (``nominal_ratio`` of the MDAC's configuration), and the OTA's gate vias left out of the layout (LVS).
 
@@ -418,7 +416,7 @@ Real-number model
 
 The SystemVerilog model in ``model/`` runs in Icarus (``iverilog -g2012``). It samples the input through the input network's time constant onto the plates, freezes them when the bottom-plate switch really opens, which is 40 to 64 ps before p1e crosses half the supply, and adds the bottom-plate switch's charge, holds it at unity feedback over Δt in a two-pole loop with a saturating input stage, strobes two comparators whose thresholds and regeneration come from the flash and comparator benches (a comparator that has not decided by the dac edge leaves D = 0 until it does), then forms the residue from the charge on the summing node with the measured Cs/Cf, the reference less the ladder's drop across its source, the reference settling, and the OTA's static transfer, offset and compression included. After each step of the amplify target the output also lags by a slow tail that the step bench fits and the loop's two poles do not give. The residue is read when P2E falls, and an ideal 9-bit back end with the 1.5-bit correction gives the 10-bit code.
 
-The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.29 to 0.56 mV in the clean-clone run of commit 9a310b0, and miss that row at every corner.
+The model bench (``model``) runs the block benches (``ota_loop``, ``caps``, ``sampling``, ``sampling_delay``, ``switches``, ``noise``, ``comparator``, ``phase_gen`` at the process's code, ``ota_step`` and ``flash``) at its corner on the sign-off netlist, writes the model's parameters into its run folder, and converts the same 12-conversion record on the model and on the transistors. It prints both residue errors, their difference (the specification's agreement row) and the largest per-conversion difference of the two residue errors, each after its own offset is removed, which a project row holds to 0.3 mV as well. An ideal model, whose error is zero, would differ by the transistors' own residue error, 0.25 to 0.30 mV in the clean-clone run of commit aed0543, and miss that row at every corner.
 
 The model's parameters at each corner:
 
@@ -508,7 +506,7 @@ Run: ``make model-spectra`` on commit ebe6c28, which writes these parameters int
      - 171
      - 282
 
-The model's figures against the transistors are in the performance table above. The largest per-conversion difference comes at slow, on the conversions with the largest step from the held output to the residue, where the stage settles more slowly than the step bench shows (see the note on the model's settling after a large step).
+The model's figures against the transistors are in the performance table above. In the run of the performance table the largest per-conversion difference comes at fast, at +-0.49 V, where the residue lies at the edge of the swing (transistors -0.172 and +0.160 mV, model -0.060 and +0.060 mV); its cause was not traced.
 
 The model's dynamic and static figures at each corner come from ``make model-spectra``, which runs the model bench at the three corners and then converts, on each corner's parameters, 1024 samples of a 0.49 V sine at the odd cycle count nearest to 12.03125, 29.5 and 70 MHz, and a ramp of 16 conversions a code for the code histogram. Every sine carries the noise estimate. These are model figures.
 
@@ -596,7 +594,7 @@ Every conversion is decided alike on both sides. The input network takes 0.1 to 
 Power
 -----
 
-The stage draws 1.85 mW at typical while it converts the sine, from the supply, the bias current and the reference sources together (``sine`` bench, in the run of the performance table), against the 3.0 mW of the specification. The OTA with its CMFB and the bias block draw 1.62 mW of it (``ota_loop`` at typical, at rest in its feedback network), and the flash ladder draws 9.8 µA between the references.
+The stage draws 1.87 mW at typical while it converts the sine, from the supply, the bias current and the reference sources together (``sine`` bench, in the run of the performance table), against the 3.0 mW of the specification. The OTA with its CMFB and the bias block draw 1.62 mW of it (``ota_loop`` at typical, at rest in its feedback network), and the flash ladder draws 9.8 µA between the references.
 
 Corners outside sign-off
 ------------------------

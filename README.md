@@ -18,41 +18,41 @@ The hold at unity feedback gives the flash the same sample as the MDAC, which a 
 
 ## Results
 
-Every transistor figure below was made by `signoff run` on `signoff/benhold.toml`, `signoff/mdac.toml` and `signoff/ota.toml` inside `.ci/run` in a clean clone of commit 9a310b0 on 2026-12-23, whose circuits, layouts and benches are those of this commit, and so were the model rows, from the model bench in the same run. The noise comes from the noise bench. The OTA and the MDAC, with its capacitor array and every switch around it, are extracted from their layouts (capacitance only, parallel fingers merged) in every bench. The flash, the comparators, the phase generator, the gates and the bias are simulated from their schematics with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (3, 3 and 4), and each mismatch sample at the code recorded for its die. The [datasheet](doc/datasheet.rst) gives every figure with its source and run, the timing, the noise estimate, the model's spectra and the corners outside sign-off.
+Every transistor figure below was made by `signoff run` on `signoff/benhold.toml`, `signoff/mdac.toml` and `signoff/ota.toml` inside `.ci/run` in a clean clone of commit aed0543 on 2026-12-23, whose circuits, layouts and benches are those of this commit, and so were the model rows, from the model bench in the same run. The noise comes from the noise bench. The OTA and the MDAC, with its capacitor array and every switch around it, are extracted from their layouts (capacitance only, parallel fingers merged) in every bench. The flash, the comparators, the phase generator, the gates and the bias are simulated from their schematics with junction areas and estimated wire loads. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 85 C, passives low), each at its own process's trim code (2, 3 and 4), and each mismatch sample at the code recorded for its die. The [datasheet](doc/datasheet.rst) gives every figure with its source and run, the timing, the noise estimate, the model's spectra and the corners outside sign-off.
 
 | Figure | Limit | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| Residue error, ramp, read as P2E crosses 90 % of the supply | ≤ 1.0 mV | 0.29 mV | 0.57 mV | 0.36 mV | MDAC and OTA extracted |
+| Residue error, ramp, read as P2E crosses 90 % of the supply | ≤ 1.0 mV | 0.27 mV | 0.25 mV | 0.30 mV | MDAC and OTA extracted |
 | Decision error, ramp | ≤ 60 mV | 10 mV | 10 mV | 10 mV | MDAC and OTA extracted |
-| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.25 mV | 0.52 mV | 0.30 mV | MDAC and OTA extracted |
-| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 98.8 dB | 75.9 dB | 102.3 dB | MDAC and OTA extracted |
+| Residue error from the tenth conversion after power-up | ≤ 1.0 mV | 0.23 mV | 0.28 mV | 0.24 mV | MDAC and OTA extracted |
+| SFDR of the held output, 12.03125 MHz | ≥ 64 dB | 89.4 dB | 94.9 dB | 101.7 dB | MDAC and OTA extracted |
 | Mismatch samples within 2.0 mV at 1.62 V, ss, 0 C, each at its die's code | ≥ 38 of 40 |  | 40 of 40 |  | MDAC and OTA extracted |
 | The same at -40 C (stretch) | ≥ 38 of 40 |  | 40 of 40 |  | MDAC and OTA extracted |
 | Mismatch samples deciding right at ±0.185 and ±0.065 V, 0 C | ≥ 38 of 40 |  | 40 of 40 |  | MDAC and OTA extracted |
-| Sigma of the common mode at the strobe under mismatch, 0 C | ≤ 5 mV |  | 2.66 mV |  | MDAC and OTA extracted |
+| Sigma of the common mode at the strobe under mismatch, 0 C | ≤ 5 mV |  | 2.48 mV | | MDAC and OTA extracted |
 | OTA DC gain at the swing edge | ≥ 70 dB | 74.7 dB | 71.8 dB | 72.3 dB | extracted |
-| Phase margin at β ½ | ≥ 60° | 85.3° | 85.5° | 81.9° | extracted |
-| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 76.6° | 74.3° | 75.9° | extracted |
-| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 76.5° | 74.3° | 75.5° | extracted |
-| CMFB phase margin | ≥ 45° | 67.2° | 60.7° | 68.9° | extracted |
-| Loop crossover at β ½ | ≥ 60 MHz | 86 MHz | 106 MHz | 77 MHz | extracted |
+| Phase margin at β ½ | ≥ 60° | 83.6° | 88.3° | 79.7° | extracted |
+| Phase margin at β 1, in the stage's feedback network | ≥ 45° | 79.2° | 79.6° | 76.2° | extracted |
+| Phase margin at β 1, OTA alone, IBIAS from the testbench | ≥ 45° | 79.0° | 79.6° | 75.7° | extracted |
+| CMFB phase margin | ≥ 45° | 71.6° | 68.5° | 72.6° | extracted |
+| Loop crossover at β ½ | ≥ 60 MHz | 78 MHz | 92 MHz | 72 MHz | extracted |
 | Least OTA VDS margin | ≥ 100 mV | 136 mV | 164 mV | 102 mV | extracted |
-| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 6.9 and 6.5 mV | 5.0 and 5.0 mV | 7.9 and 7.5 mV | MDAC and OTA extracted |
-| Output common mode at the residue instant (P2E at 90 % of the supply), ramp and sine | ≤ 10 mV | 2.4 and 2.3 mV | 3.8 and 3.2 mV | 3.5 and 3.5 mV | MDAC and OTA extracted |
+| Output common mode at the strobe, ramp and sine | ≤ 15 mV | 5.9 and 5.6 mV | 3.4 and 3.4 mV | 6.4 and 6.0 mV | MDAC and OTA extracted |
+| Output common mode at the residue instant (P2E at 90 % of the supply), ramp and sine | ≤ 10 mV | 3.6 and 3.4 mV | 4.9 and 4.5 mV | 2.7 and 3.3 mV | MDAC and OTA extracted |
 | Flash threshold error, common mode at VCM and VCM ± 30 mV | ≤ 10 mV | 0.36 mV | 0.41 mV | 0.38 mV | schematic |
 | Comparator offset sigma, 30 samples | ≤ 6 mV | 3.99 mV | 3.91 mV | 4.06 mV | schematic |
 | Cs/Cf sigma over mean, 30 samples | ≤ 0.15 % | 0.025 % |  |  | MDAC extracted |
 | Power while converting | ≤ 3.0 mW | 1.87 mW |  |  | MDAC and OTA extracted |
-| Model residue error against the transistors' (agreement) | ≤ 0.3 mV | 0.005 mV | 0.197 mV | 0.032 mV | model, and transistors with the MDAC and OTA extracted |
-| Largest per-conversion difference of the two residue errors | ≤ 0.3 mV | 0.054 mV | 0.197 mV | 0.102 mV | model, and transistors with the MDAC and OTA extracted |
-| Model residue error | ≤ 1.0 mV | 0.29 mV | 0.37 mV | 0.33 mV | model |
-| Model SNDR, 1024 samples at 12.04 MHz with the noise estimate (stretch) | ≥ 57 dB | 59.8 dB | 60.4 dB | 59.0 dB | model |
+| Model residue error against the transistors' (agreement) | ≤ 0.3 mV | 0.007 mV | 0.026 mV | 0.030 mV | model, and transistors with the MDAC and OTA extracted |
+| Largest per-conversion difference of the two residue errors | ≤ 0.3 mV | 0.069 mV | 0.026 mV | 0.112 mV | model, and transistors with the MDAC and OTA extracted |
+| Model residue error | ≤ 1.0 mV | 0.27 mV | 0.22 mV | 0.33 mV | model |
+| Model SNDR, 1024 samples at 12.04 MHz with the noise estimate (stretch) | ≥ 57 dB | 59.9 dB | 60.6 dB | 59.1 dB | model |
 | Model and transistors on a 69.84 MHz sine, largest per-conversion difference after each side's gain and delay fit (`make model-if` on commit d4f3bee) | ≤ 0.3 mV | 0.031 mV | 0.137 mV | 0.045 mV | model and schematic, OTA extracted |
 | Noise, input-referred, estimate from .noise (`signoff sim signoff/benhold.toml noise` on commit 939b57b) | | 216 µV | 170 µV | 280 µV | MDAC and OTA extracted |
 | Nominal Cs/Cf of the drawn array against the schematic's, through the MDAC's own switches (project row) | within 0.05 % | 0.008 % | 0.006 % | 0.009 % | MDAC extracted |
 | OTA and MDAC layouts, and the three switch cells in the MDAC | DRC clean, LVS match | passed in KLayout, Magic and Netgen | | | extracted |
 
-Everything that is not met or not built stands in `signoff/pending` with its reason: the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain, the mismatch samples whose operating point still needs gmin stepping, the phase generator bench's p1e load, the extracted input switch's Ron spread at slow (10.2 % against its 10 % budget), the common mode of the first conversion after the bench's start at three supply and temperature ends, the crossed corners not yet run with the drawn MDAC, and the blocks of the macro that are not drawn yet. The clean-clone run took 1627 s of wall time and 10,660 CPU-s on 8 cores. The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and the block figures, the simulation times, the design review and a note on each design failure in `doc/`.
+Everything that is not met or not built stands in `signoff/pending` with its reason: the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain, the mismatch samples whose operating point still needs gmin stepping, the phase generator bench's p1e load, the extracted input switch's Ron spread at slow (10.2 % against its 10 % budget), the common mode of the first conversion after the bench's start at three supply and temperature ends, the crossed corners not yet run with the drawn MDAC and the present OTA, the tt trim window that reaches the end of the range, the OTA layout script's form, and the blocks of the macro that are not drawn yet. The clean-clone run took 1985 s of wall time and 13,586 CPU-s on 8 cores, over the 30 minutes that continuous integration aims at (see `doc/cpu.rst`). The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and the block figures, the simulation times, the design review and a note on each design failure in `doc/`.
 
 ![OTA layout](doc/ota_layout.png) ![MDAC layout](doc/mdac_layout.png)
 
@@ -85,7 +85,7 @@ On a fresh machine with the tools above, two commands do everything. The main jo
 
     make ramp
 
-The tests run exactly as continuous integration runs them (generated files checked, the OTA, the switch cells and the MDAC drawn and extracted, pytest, `signoff run` on each configuration, then the pending list; 27 minutes on 8 cores in the clean-clone run of commit 9a310b0):
+The tests run exactly as continuous integration runs them (generated files checked, the OTA, the switch cells and the MDAC drawn and extracted, pytest, `signoff run` on each configuration, then the pending list; 33 minutes on 8 cores in the clean-clone run of commit aed0543):
 
     make check
 

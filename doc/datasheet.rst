@@ -955,7 +955,7 @@ Everything that is not met or not built stands in the pending list (``signoff/pe
 Plots
 -----
 
-The plots are made by ``scripts/datasheet_plots.py``. The residue transfer, the held spectrum, the hold delay and the loop gain come from the commands of ``make plots`` run one by one on commit e8ce3b6, and the model spectrum from the typical run of ``make model-spectra`` on commit ebe6c28. Both were made before the MDAC was drawn, with its schematic, and have not been made again. The MDAC layout is drawn by ``scripts/layout/mdac.py --picture`` on commit fcc62ea.
+The plots are made by ``scripts/datasheet_plots.py``. The residue transfer, the held spectrum, the hold delay and the loop gain come from the commands of ``make plots`` run one by one on commit e8ce3b6, and the model spectrum from the typical run of ``make model-spectra`` on commit ebe6c28. Both were made before the MDAC was drawn, with its schematic, and have not been made again. The MDAC layout is drawn by ``scripts/layout/mdac.py --picture`` on commit fcc62ea, and the OTA layout by ``scripts/ota_layout.py --picture`` on commit 0643b53.
 
 .. figure:: residue_transfer.png
 

@@ -171,7 +171,7 @@ The mismatch samples ran 10 to 18 % faster with the MDAC drawn, and the ramps, s
 
 A second clean-clone run, of commit cdfc3de (documents changed only), printed the same values for every row of the three configurations and took 1784 s of wall time (29.7 minutes) and 11,738 CPU-s, with the stage's specification rows in 1347 s against 1214 s. The wall time is close to the 30 minutes that the specification aims at, and it moves by about 10 % between runs of the same circuits.
 
-With the OTA's CMFB sense switches widened and the trim codes searched again, ``bash .ci/run`` in a clean clone of commit aed0543 on 2026-12-23, on the 8-core build machine with nothing else running, took 1985 s of wall time (33.1 minutes) and 13,586 CPU-s, with all three configurations SIGNOFF PASS and the stage's specification rows in 1560 s. That is inside the 14,000 CPU-s but over the 30 minutes that the specification aims at. The change itself leaves the work of a conversion as it was: the mismatch deck of seed 1 at slow, 0 C, with ``rusage all``, run side by side with the same deck on the earlier OTA, took 6,235 against 6,239 timepoints, 24,914 against 24,971 iterations and 45.8 against 45.2 s of transient. Eight copies of that deck side by side took 57 to 74 s of transient each (64 s on average), so eight runs share this machine at about 1.4 times the time of two. In the sign-off the mismatch samples took 76 and 80 s on average (50 and 55 s in the run of 9a310b0), and the benches that the change does not reach ran longer as well (comparator 14 to 15 s against 12 to 14 s, flash 64 s against 57 s), which points to the machine rather than to the design. No bench was shortened to bring the wall time back.
+With the OTA's CMFB sense switches widened and the trim codes searched again, ``bash .ci/run`` in a clean clone of commit aed0543 on 2026-12-23, on the 8-core build machine with nothing else running, took 1985 s of wall time (33.1 minutes) and 13,586 CPU-s, with all three configurations SIGNOFF PASS and the stage's specification rows in 1560 s. That is inside the 14,000 CPU-s but over the 30 minutes that the specification aims at. The change itself leaves the work of a conversion as it was: the mismatch deck of seed 1 at slow, 0 C, with ``rusage all``, run side by side with the same deck on the earlier OTA, took 6,235 against 6,239 timepoints, 24,914 against 24,971 iterations and 45.8 against 45.2 s of transient. Eight copies of that deck side by side took 57 to 74 s of transient each (64 s on average), so eight runs share this machine at about 1.4 times the time of two. In the sign-off the mismatch samples took 76 and 80 s on average (50 and 55 s in the run of 9a310b0), and the benches that the change does not reach ran longer as well (comparator 14 to 15 s against 12 to 14 s, flash 64 s against 57 s), which points to the machine rather than to the design. No bench was shortened to bring the wall time back. A second clean-clone run, of commit 5f7600e (documents and the pending list changed only), printed the same values for every row of the three configurations and took 2080 s of wall time and 14,163 CPU-s, over both the 30 minutes and the 14,000 CPU-s that the plan sets for the whole run.
 
 Cost of one stage run
 ---------------------

@@ -52,7 +52,7 @@ Every transistor figure below was made by `signoff run` on `signoff/benhold.toml
 | Nominal Cs/Cf of the drawn array against the schematic's, through the MDAC's own switches (project row) | within 0.05 % | 0.008 % | 0.006 % | 0.009 % | MDAC extracted |
 | OTA and MDAC layouts, and the three switch cells in the MDAC | DRC clean, LVS match | passed in KLayout, Magic and Netgen | | | extracted |
 
-Everything that is not met or not built stands in `signoff/pending` with its reason: the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain, the mismatch samples whose operating point still needs gmin stepping, the phase generator bench's p1e load, the extracted input switch's Ron spread at slow (10.2 % against its 10 % budget), the common mode of the first conversion after the bench's start at three supply and temperature ends, the crossed corners not yet run with the drawn MDAC and the present OTA, the tt trim window that reaches the end of the range, the OTA layout script's form, and the blocks of the macro that are not drawn yet. The clean-clone run took 1985 s of wall time and 13,586 CPU-s on 8 cores, over the 30 minutes that continuous integration aims at (see `doc/cpu.rst`). The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and the block figures, the simulation times, the design review and a note on each design failure in `doc/`.
+Everything that is not met or not built stands in `signoff/pending` with its reason: the OTA gain and VDS margin at the hot, low-supply ends and at four crossed corners, with three recorded attempts at the gain, the mismatch samples whose operating point still needs gmin stepping, the phase generator bench's p1e load, the extracted input switch's Ron spread at slow (10.2 % against its 10 % budget), the common mode of the first conversion after the bench's start at three supply and temperature ends, the crossed corners not yet run with the drawn MDAC and the present OTA, the tt trim window that reaches the end of the range, the OTA layout script's form, and the blocks of the macro that are not drawn yet. The clean-clone run took 1985 s of wall time and 13,586 CPU-s on 8 cores, over the 30 minutes that continuous integration aims at; a second run of the same sources took 2080 s and 14,163 CPU-s, over the 14,000 CPU-s of the plan too (see `doc/cpu.rst`). The trim windows are in `doc/trim.rst`, the crossed corners and the supply and temperature ends in `doc/corners.rst`, and the block figures, the simulation times, the design review and a note on each design failure in `doc/`.
 
 ![OTA layout](doc/ota_layout.png) ![MDAC layout](doc/mdac_layout.png)
 
